@@ -1,0 +1,32 @@
+PYTHON := build/venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all venv run test check clean
+
+all: check
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+
+# TRIM AND MEASURE AT TYPICAL
+run: venv
+	signoff sim signoff/soatune.toml rf --corner tt
+	signoff sim signoff/soatune.toml function --corner tt
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+# Each configuration runs whole. A row left open stands in signoff/pending,
+# which is printed either way.
+check: test
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

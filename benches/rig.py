@@ -1,0 +1,185 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from soatune import measure, trim  # noqa: E402
+
+BENCHES = ROOT / "benches"
+UPPER_LEVELS = ("ip/lna_core.spice", "ip/lna.spice", "board/board.spice")
+CODES = 32
+PORTS = 4
+LOAD_OHM = 100.0
+PERIODS = 120  # the gate chokes settle with a time constant near 30 periods
+KEPT_PERIODS = 10
+
+# Lines of an ngspice log that void a run. A control-section error does not
+# change the exit status of ngspice, so the log itself is searched.
+FAILURE = re.compile(r"error|aborted|timestep too small|no such vector|not available|not found", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Workspace(NamedTuple):
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+
+
+# RUN FOLDER
+
+def workspace():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set, run the bench through signoff")
+        values[name] = Path(value).resolve()
+    if not values["SIGNOFF_DIR"].is_dir():
+        raise BenchError(f"{values['SIGNOFF_DIR']}: run folder missing")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not values[name].is_file():
+            raise BenchError(f"{values[name]}: file missing")
+    return Workspace(values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
+                     os.environ.get("SIGNOFF_CORNER", "unknown"))
+
+
+# DECKS
+
+def write_deck(work, name, title, bodies, params=None):
+    lines = [f"* {title}",
+             f".include {work.header}",
+             f".include {work.netlist}"]
+    for level in UPPER_LEVELS:
+        path = ROOT / level
+        if not path.is_file():
+            raise BenchError(f"{path}: file missing")
+        lines.append(f".include {path}")
+    for key, value in (params or {}).items():
+        lines.append(f".param {key}={value}")
+    for body in bodies:
+        path = BENCHES / body
+        if not path.is_file():
+            raise BenchError(f"{path}: file missing")
+        lines += ["", path.read_text().rstrip()]
+    lines += ["", ".end", ""]
+
+    deck = work.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines))
+    return deck
+
+
+def simulate(work, deck, outputs, stale=()):
+    for output in outputs:
+        (work.folder / output).unlink(missing_ok=True)
+    for pattern in stale:
+        for path in work.folder.glob(pattern):
+            path.unlink()
+
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work.folder,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with status {result.returncode}, see {log}")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise BenchError(f"{deck.name}: {line.strip()}")
+    for output in outputs:
+        if not (work.folder / output).is_file():
+            raise BenchError(f"{deck.name}: {output} was not written, see {log}")
+
+
+# RESULT FILES
+
+def read_s4(path):
+    data = measure.read_wrdata(path, 1 + 2 * PORTS * PORTS)
+    s4 = (data[:, 1::2] + 1j * data[:, 2::2]).reshape(-1, PORTS, PORTS)
+    return data[:, 0], s4
+
+
+def read_values(path, count):
+    """Columns after the scale of a one-row wrdata file (operating point or
+    single-frequency noise)."""
+    data = measure.read_wrdata(path, 1 + count)
+    if data.shape[0] != 1:
+        raise BenchError(f"{path}: {data.shape[0]} rows, expected one")
+    return data[0, 1:]
+
+
+# TRIM SWEEP AND PICK
+
+def sweep(work):
+    names = [f"sweep{code}" for code in range(CODES)]
+    deck = write_deck(work, "sweep", f"trim sweep at {work.corner}", ["ports.cir", "sweep.cir"], {"code": 0})
+    simulate(work, deck, names)
+
+    curves = {}
+    for code, name in enumerate(names):
+        freq_hz, s4 = read_s4(work.folder / name)
+        sdd, _ = measure.mixed_mode(s4)
+        curves[code] = (freq_hz, sdd[:, 0, 0])
+    return trim.pick(curves)
+
+
+# LARGE SIGNAL AT THE PICKED CODE
+
+def large_signal(work, name, code, first_dbm, step_db=2.0, last_dbm=None):
+    """Available power and output power (dBm) of each transient step. The
+    deck stops stepping on its own once the output is well compressed."""
+    if last_dbm is None:
+        last_dbm = first_dbm
+    steps = int(round((last_dbm - first_dbm) / step_db)) + 1
+    params = {"code": code, "first_dbm": first_dbm, "step_db": step_db, "steps": steps,
+              "periods": PERIODS, "kept": KEPT_PERIODS}
+    deck = write_deck(work, name, f"large signal at {work.corner}", ["large_signal.cir"], params)
+    simulate(work, deck, ["large0"], stale=["large*[0-9]"])
+
+    p_avail_dbm = []
+    p_out_dbm = []
+    for step in range(steps):
+        path = work.folder / f"large{step}"
+        if not path.is_file():
+            break
+        data = measure.read_wrdata(path, 2)
+        amplitude = measure.fundamental(data[:, 0], data[:, 1], trim.TARGET_HZ, KEPT_PERIODS)
+        if not amplitude > 0:
+            raise BenchError(f"{path.name}: no output at {trim.TARGET_HZ / 1e6:.2f} MHz")
+        p_avail_dbm.append(first_dbm + step * step_db)
+        p_out_dbm.append(10 * np.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3))
+    return np.array(p_avail_dbm), np.array(p_out_dbm)
+
+
+# FIGURES
+
+def figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {value}")
+    else:
+        print(f"{name} = {float(value) + 0.0:.6g}")
+
+
+def run(bench):
+    name = Path(sys.argv[0]).stem
+    try:
+        bench(workspace())
+    except (BenchError, trim.TrimError, measure.MeasureError, OSError) as error:
+        reason = str(error)
+    except Exception as error:  # noqa: BLE001  (signoff reads one line, not a traceback)
+        reason = f"{type(error).__name__}: {error}"
+    else:
+        return
+    sys.stdout.flush()
+    sys.exit(f"{name}: {' '.join(reason.split())}")

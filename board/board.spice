@@ -1,0 +1,67 @@
+* board
+
+* OFF-CHIP COIL
+* Series loss sized for Q = 30 at 433.92 MHz.
+.subckt coil a b inductance=10n
+lcoil a mid {inductance}
+rloss mid b {2.72640e9*inductance/30}
+.ends coil
+
+* BOND WIRE AND PAD
+.subckt bond chip board substrate
+cpad chip substrate 0.3p
+lbond chip mid 1.2n
+rbond mid board 0.15
+.ends bond
+
+* DC BLOCK
+* 100 pF C0G with its ESR and ESL.
+.subckt dcblock a b
+cblock a mid1 100p
+resr mid1 mid2 0.2
+lesl mid2 b 0.4n
+.ends dcblock
+
+* LNA ON THE BOARD
+* rfp and rfn face the DC blocks. The trim lines are driven through 1 kohm and
+* vss leaves the die on two bond wires. Board ground is node 0.
+.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lg=46.5n ls=6.2n
+xdcp rfp gcp dcblock
+xdcn rfn gcn dcblock
+xlgp gcp gbp coil inductance={lg}
+xlgn gcn gbn coil inductance={lg}
+xbgp inp gbp vss bond
+xbgn inn gbn vss bond
+xbsp srcp sbp vss bond
+xbsn srcn sbn vss bond
+xlsp sbp 0 coil inductance={ls}
+xlsn sbn 0 coil inductance={ls}
+
+xbvdd vdd vddb vss bond
+xbvss1 vss 0 vss bond
+xbvss2 vss 0 vss bond
+xbiref iref irefb vss bond
+
+rt4 b4 t4b 1k
+rt3 b3 t3b 1k
+rt2 b2 t2b 1k
+rt1 b1 t1b 1k
+rt0 b0 t0b 1k
+xbt4 t4 t4b vss bond
+xbt3 t3 t3b vss bond
+xbt2 t2 t2b vss bond
+xbt1 t1 t1b vss bond
+xbt0 t0 t0b vss bond
+
+xdut inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref vdd vss lna
+.ends lna_board
+
+* TRIM LINES
+* Static code from the bench, one 1.8 V CMOS level a bit.
+.subckt trim_drive b4 b3 b2 b1 b0 code=0 level=1.8
+vb4 b4 0 {level*floor(code/16)}
+vb3 b3 0 {level*(floor(code/8)-2*floor(code/16))}
+vb2 b2 0 {level*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {level*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {level*(code-2*floor(code/2))}
+.ends trim_drive

@@ -1,0 +1,40 @@
+* input_pair
+.subckt input_pair inp inn srcp srcn dp dn vcas vdd vss
+
+* INPUT DEVICES
+* 720 um at L = 0.15 um gives about 23 mS at 1.2 mA with 0.48 pF of Cgs and
+* 0.18 pF of Cgd. A wider M1 would add Cgd, which the cascode turns into an
+* untrimmed gate load, so Cfix and the bank carry the rest of the loop (R3).
+* Each side is two halves of 72 fingers for the common-centroid array.
+xm1pa dsp inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+xm1pb dsp inp srcp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+xm1na dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+xm1nb dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+
+* FIXED GATE-SOURCE CAPACITORS
+* 0.8 pF each, top plate on the gate, bottom plate on the quiet source side
+xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
+xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
+
+* CASCODES
+* Half the width of M1 keeps the capacitance on dsp low; the gates sit on vcas,
+* so M1 runs at the drain voltage of the reference diode.
+xm2p dp vcas dsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+xm2n dn vcas dsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+
+* LOADS
+* About 140 ohm, set by the noise of the load against a gain near 12 dB, and
+* small enough that the follower sits near 0.8 V.
+xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.2 mult=1
+xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.2 mult=1
+
+* WIRE LOADS (estimates)
+cwinp inp vss 20f
+cwinn inn vss 20f
+cwsrcp srcp vss 20f
+cwsrcn srcn vss 20f
+cwdsp dsp vss 10f
+cwdsn dsn vss 10f
+cwdp dp vss 15f
+cwdn dn vss 15f
+.ends input_pair

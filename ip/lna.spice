@@ -1,0 +1,11 @@
+* lna
+.subckt lna inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref vdd vss
+xcore inp inn srcp srcn dp dn vsink t4 t3 t2 t1 t0 iref vdd vss lna_core
+xbuffer dp dn outp outn vsink vdd vss sf_buffer
+
+* WIRE LOADS (estimates)
+* Core to follower
+cwdp dp vss 20f
+cwdn dn vss 20f
+cwvsink vsink vss 20f
+.ends lna

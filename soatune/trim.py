@@ -1,0 +1,383 @@
+import math
+import re
+import sys
+import warnings
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+TARGET_HZ = 433.92e6
+CODES = 32
+
+_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+_NONFINITE = re.compile(r"[+-]?(nan|inf|infinity)$", re.IGNORECASE)
+_OPTION_UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+
+
+class TrimError(ValueError):
+    pass
+
+
+class Minimum(NamedTuple):
+    freq_hz: float
+    edge: str | None  # None, "low" or "high"
+
+
+class Pick(NamedTuple):
+    code: int
+    freq_hz: float
+    minima: dict
+
+
+# CURVE CHECKS
+
+def _mhz(freq_hz):
+    return f"{freq_hz / 1e6:.3f} MHz"
+
+
+def _fail(label, fault):
+    text = f"{label}: {fault}" if label else fault
+    raise TrimError(" ".join(text.split()))
+
+
+def _curve(freq_hz, s11, label=None):
+    try:
+        freq = np.asarray(freq_hz, dtype=float).ravel()
+        values = np.asarray(s11)
+        if not np.iscomplexobj(values):
+            values = values.astype(float)
+        values = values.ravel()
+    except (TypeError, ValueError):
+        _fail(label, "frequency or S11 data is not numeric")
+
+    if freq.size != values.size:
+        _fail(label, f"{freq.size} frequencies but {values.size} S11 values")
+    if freq.size < 3:
+        _fail(label, f"only {freq.size} points, at least 3 are needed")
+    if not np.all(np.isfinite(freq)):
+        _fail(label, "non-finite frequency")
+    bad = ~np.isfinite(values)
+    if np.any(bad):
+        _fail(label, f"non-finite value at {_mhz(freq[np.argmax(bad)])}")
+
+    order = np.argsort(freq, kind="stable")
+    freq = freq[order]
+    magnitude = np.abs(values[order])
+    same = np.diff(freq) == 0
+    if np.any(same):
+        _fail(label, f"duplicated frequency {_mhz(freq[np.argmax(same)])}")
+    return freq, magnitude
+
+
+def _vertex(x, y):
+    # Work relative to the middle point to keep the fit well conditioned in Hz.
+    x0, x2 = x[0] - x[1], x[2] - x[1]
+    y0, y2 = y[0] - y[1], y[2] - y[1]
+    denominator = x0 * y2 - x2 * y0
+    if denominator == 0:
+        return float(x[1])
+    offset = 0.5 * (x0 * x0 * y2 - x2 * x2 * y0) / denominator
+    return float(np.clip(x[1] + offset, x[0], x[2]))
+
+
+def _minimum(freq_hz, s11, label=None):
+    freq, magnitude = _curve(freq_hz, s11, label)
+    with np.errstate(divide="ignore"):
+        level_db = 20 * np.log10(np.maximum(magnitude, 1e-300))
+    lowest = int(np.argmin(level_db))
+
+    if lowest == 0:
+        return Minimum(float(freq[0]), "low"), freq
+    if lowest == freq.size - 1:
+        return Minimum(float(freq[-1]), "high"), freq
+    span = slice(lowest - 1, lowest + 2)
+    return Minimum(_vertex(freq[span], level_db[span]), None), freq
+
+
+def curve_minimum(freq_hz, s11):
+    """Frequency of the S11 minimum, from a parabola in dB through the
+    lowest sample and its two neighbours. A minimum on the first or last
+    sample is returned at that sample with edge "low" or "high"."""
+    return _minimum(freq_hz, s11)[0]
+
+
+def _describe(minimum):
+    if minimum.edge == "low":
+        return f"at or below {_mhz(minimum.freq_hz)} (sweep edge)"
+    if minimum.edge == "high":
+        return f"at or above {_mhz(minimum.freq_hz)} (sweep edge)"
+    return _mhz(minimum.freq_hz)
+
+
+def _bounds(minimum):
+    if minimum.edge == "low":
+        return -math.inf, minimum.freq_hz
+    if minimum.edge == "high":
+        return minimum.freq_hz, math.inf
+    return minimum.freq_hz, minimum.freq_hz
+
+
+# SELECTION
+
+def _code_label(code):
+    return f"code {code}"
+
+
+def _check_order(minima, label):
+    codes = sorted(minima)
+    for lower, higher in zip(codes, codes[1:]):
+        # An edge minimum is only a bound, so it breaks the order only when
+        # the bound itself proves the higher code sits higher.
+        if _bounds(minima[higher])[0] >= _bounds(minima[lower])[1]:
+            _fail(label(higher), f"minimum {_describe(minima[higher])} is not below "
+                  f"code {lower}'s {_describe(minima[lower])} (broken order)")
+
+
+def _check_spans(spans, label, reference=None):
+    if reference is None:
+        reference = (np.median([span[0] for span in spans.values()]),
+                     np.median([span[1] for span in spans.values()]))
+    start, stop = float(reference[0]), float(reference[1])
+    tolerance = 1e-9 * stop
+    for code, (low, high) in sorted(spans.items()):
+        if high < stop - tolerance or low > start + tolerance:
+            _fail(label(code), f"sweep covers {_mhz(low)} to {_mhz(high)}, the other codes "
+                  f"{_mhz(start)} to {_mhz(stop)} (truncated sweep)")
+
+
+def _choose(minima, target_hz, codes, label):
+    candidates = sorted(minima)
+    distance = [abs(minima[code].freq_hz - target_hz) for code in candidates]
+    code = candidates[int(np.argmin(distance))]
+    chosen = minima[code]
+    if chosen.edge:
+        _fail(label(code), f"picked code has its minimum {_describe(chosen)}, "
+              f"target {_mhz(target_hz)} is not resolved (edge-limited pick)")
+    if chosen.freq_hz == target_hz:
+        return Pick(code, chosen.freq_hz, minima)
+
+    # The neighbour on the far side of the target must be resolved too,
+    # otherwise the pick is not confirmed.
+    neighbour = code + 1 if chosen.freq_hz > target_hz else code - 1
+    side = "above" if chosen.freq_hz > target_hz else "below"
+    if not 0 <= neighbour < codes:
+        _fail(label(code), f"minimum {_mhz(chosen.freq_hz)} is still {side} the target "
+              f"{_mhz(target_hz)} (target outside the trim range)")
+    if neighbour not in minima:
+        _fail(label(neighbour), f"not measured, needed to confirm code {code}")
+    if minima[neighbour].edge:
+        _fail(label(neighbour), f"minimum {_describe(minima[neighbour])} cannot confirm "
+              f"code {code} (edge-limited neighbour)")
+    return Pick(code, chosen.freq_hz, minima)
+
+
+def _pick(curves, target_hz, label):
+    for code in curves:
+        if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+            _fail(label(code), f"outside the trim codes 0 to {CODES - 1}")
+    for code in range(CODES):
+        if code not in curves:
+            _fail(_code_label(code), "no curve given (missing code)")
+
+    minima = {}
+    spans = {}
+    for code in range(CODES):
+        freq_hz, s11 = curves[code]
+        minima[code], freq = _minimum(freq_hz, s11, label(code))
+        spans[code] = (freq[0], freq[-1])
+    _check_spans(spans, label)
+    _check_order(minima, label)
+    return _choose(minima, target_hz, CODES, label)
+
+
+def pick(curves, target_hz=TARGET_HZ):
+    """Code whose S11 minimum lies nearest the target. curves maps every
+    code 0..31 to (freq_hz, s11)."""
+    return _pick(curves, target_hz, _code_label)
+
+
+def bisect(sweep, target_hz=TARGET_HZ, codes=CODES):
+    """Same pick as the full sweep from at most ceil(log2(codes + 1))
+    calls of sweep(code) -> (freq_hz, s11)."""
+    minima = {}
+    spans = {}
+    swept = []
+
+    def measure(code):
+        if code not in minima:
+            swept.append(code)
+            freq_hz, s11 = sweep(code)
+            minima[code], freq = _minimum(freq_hz, s11, _code_label(code))
+            spans[code] = (freq[0], freq[-1])
+        return minima[code]
+
+    # Minima fall as the code rises, so search for the first code whose
+    # minimum is at or below the target. Codes -1 and codes stand in for
+    # the ends and are never swept.
+    above, below = -1, codes
+    while below - above > 1:
+        middle = (above + below) // 2
+        if _bounds(measure(middle))[0] > target_hz:
+            above = middle
+        else:
+            below = middle
+
+    # Every sweep must cover the window of the first one.
+    _check_spans(spans, _code_label, spans[swept[0]])
+    _check_order(minima, _code_label)
+    return _choose(minima, target_hz, codes, _code_label)
+
+
+# TOUCHSTONE INPUT
+
+def _code_from_name(path):
+    match = re.search(r"(\d+)$", Path(path).stem)
+    if not match:
+        _fail(path, "no code number at the end of the file name")
+    return int(match.group(1))
+
+
+def _scan(path, text):
+    lines = text.splitlines()
+    unit = 1e9
+    options = 0
+    rows = []
+    data_lines = [number for number, line in enumerate(lines)
+                  if line.split("!", 1)[0].strip() and not line.lstrip().startswith(("#", "["))]
+    last_line = data_lines[-1] if data_lines else None
+
+    for number, line in enumerate(lines):
+        body = line.split("!", 1)[0].strip()
+        if not body or body.startswith("["):
+            continue
+        where = f"line {number + 1}"
+
+        if body.startswith("#"):
+            options += 1
+            if options > 1 or rows:
+                _fail(path, f"{where}: extra option line (garbled line)")
+            for token in body[1:].lower().split():
+                if token in _OPTION_UNITS:
+                    unit = _OPTION_UNITS[token]
+                elif token not in ("s", "y", "z", "g", "h", "ma", "db", "ri", "r") \
+                        and not _NUMBER.match(token):
+                    _fail(path, f"{where}: option {token!r} not understood (garbled line)")
+            continue
+
+        tokens = body.split()
+        last = number == last_line
+        cut = last and not text.endswith("\n")
+        if len(tokens) < 3 and last:
+            _fail(path, f"{where}: {len(tokens)} of 3 values (truncated file)")
+        for token in tokens:
+            if _NONFINITE.match(token):
+                _fail(path, f"{where}: non-finite value {token!r}")
+            if not _NUMBER.match(token):
+                if cut:
+                    _fail(path, f"{where}: ends inside a value (truncated file)")
+                _fail(path, f"{where}: {body[:40]!r} is not a data row (garbled line)")
+        if len(tokens) != 3:
+            _fail(path, f"{where}: {len(tokens)} values, a one-port row has 3 (garbled line)")
+        values = [float(token) for token in tokens]
+        if not all(math.isfinite(value) for value in values):
+            _fail(path, f"{where}: non-finite value")
+        rows.append(values[0] * unit)
+
+    if not rows:
+        _fail(path, "no data (empty file)")
+    return np.array(rows)
+
+
+def read_touchstone(path):
+    """(code, freq_hz, s11) from a one-port Touchstone file. The code is
+    the number at the end of the file stem (s11_code07.s1p is code 7)."""
+    import skrf
+
+    name = str(path)
+    code = _code_from_name(name)
+    if Path(name).suffix.lower() != ".s1p":
+        _fail(name, f"{Path(name).suffix or 'no suffix'} is not a one-port Touchstone file (.s1p)")
+    try:
+        text = Path(name).read_bytes().decode("utf-8")
+    except OSError as error:
+        _fail(name, f"cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        _fail(name, "not a text file (garbled line)")
+
+    freq = _scan(name, text)
+    if np.unique(freq).size != freq.size:
+        values, counts = np.unique(freq, return_counts=True)
+        _fail(name, f"duplicated frequency {_mhz(values[counts > 1][0])}")
+
+    try:
+        with warnings.catch_warnings():
+            # scikit-rf warns on a falling frequency column, which is accepted here
+            warnings.simplefilter("ignore")
+            network = skrf.Network(name)
+    except Exception as error:
+        reason = (str(error).splitlines() or [type(error).__name__])[0]
+        _fail(name, f"scikit-rf cannot read it ({reason})")
+    if network.nports != 1 or network.f.size != freq.size:
+        _fail(name, "not a one-port Touchstone file")
+
+    _curve(network.f, network.s[:, 0, 0], name)
+    return code, network.f.copy(), network.s[:, 0, 0].copy()
+
+
+# COMMAND LINE
+
+def _read_all(paths):
+    files = {}
+    curves = {}
+    for path in paths:
+        code, freq_hz, s11 = read_touchstone(path)
+        if code in files:
+            _fail(path, f"code {code} is also given by {files[code]}")
+        files[code] = path
+        curves[code] = (freq_hz, s11)
+    return files, curves
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    use_bisect = "--bisect" in argv
+    paths = [argument for argument in argv if argument != "--bisect"]
+    if not paths or any(path.startswith("-") for path in paths):
+        print("usage: python -m soatune.trim [--bisect] FILE...", file=sys.stderr)
+        return 2
+
+    try:
+        if use_bisect:
+            files = {}
+            for path in paths:
+                code = _code_from_name(path)
+                if not 0 <= code < CODES:
+                    _fail(path, f"code {code} is outside the trim codes 0 to {CODES - 1}")
+                if code in files:
+                    _fail(path, f"code {code} is also given by {files[code]}")
+                files[code] = path
+
+            def sweep(code):
+                if code not in files:
+                    _fail(_code_label(code), "no file given (missing code)")
+                return read_touchstone(files[code])[1:]
+
+            result = bisect(sweep)
+        else:
+            files, curves = _read_all(paths)
+
+            def label(code):
+                return f"{files[code]} (code {code})" if code in files else _code_label(code)
+
+            result = _pick(curves, TARGET_HZ, label)
+    except TrimError as error:
+        print(str(error), file=sys.stderr)
+        return 1
+
+    print(result.code)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
