@@ -13,18 +13,20 @@ $(PYTHON):
 
 # TRIM AND MEASURE AT TYPICAL
 run: venv
-	signoff sim signoff/soatune.toml rf --corner tt
-	signoff sim signoff/soatune.toml function --corner tt
+	signoff sim signoff/soatune.toml rf --corner tt --samples 0
+	signoff sim signoff/soatune.toml function --corner tt --samples 0
 
 test: venv
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
 # Each configuration runs whole. A row left open stands in signoff/pending,
-# which is printed either way.
+# which is printed either way. The pair bench has no row, so signoff run
+# skips it, and it runs here at tt for M1's gm, Cgs and Cgd.
 check: test
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff sim signoff/soatune.toml pair --corner tt || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

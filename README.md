@@ -33,6 +33,10 @@ One half is shown; the other is its mirror image. Parts left of the pins are boa
 | lna_core | ip/lna_core.spice | the pair, both banks and the mirror |
 | lna | ip/lna.spice | lna_core and sf_buffer |
 
+Kit transistors and capacitors are given as repeated fingers with m, together with mult, which scales the kit's
+mismatch to the whole device. No subcircuit of ours takes m. Every MOS instance gives its junction areas and
+perimeters, and each block carries its estimated wire loads as marked capacitors.
+
 | Port | Direction | Function |
 |---|---|---|
 | inp, inn | input | RF inputs at the gate bias (0.66 V at tt), from the board's DC blocks and gate coils |
