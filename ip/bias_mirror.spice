@@ -11,20 +11,20 @@ xm2r iref iref vbias vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.7
 * DECOUPLING
 * The cascode gates take no current, so a series resistor from the top of
 * the stack damps the vcas capacitor against the pin's bond wire and pad.
-xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
-xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=10.5 mult=1
-xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=1 m=1
+xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * GATE CHOKES
 * 40 kohm each, so the chokes cost under 0.02 in F at the gate node.
-xrbp vbias inp vss sky130_fd_pr__res_high_po w=0.35 l=43 mult=1
-xrbn vbias inn vss sky130_fd_pr__res_high_po w=0.35 l=43 mult=1
+xrbp vbias inp vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrbn vbias inn vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * SINK BIAS
 * The follower sinks mirror MB directly. The choke and capacitor keep the
 * output swing of the sinks off vbias.
-xrsink vbias vsink vss sky130_fd_pr__res_high_po w=0.35 l=21.5 mult=1
-xcsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1 m=1
+xrsink vbias vsink vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xcsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WIRE LOADS (estimates)
 cwvbias vbias vss 20f

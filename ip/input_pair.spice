@@ -13,8 +13,8 @@ xm1nb dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725
 
 * FIXED GATE-SOURCE CAPACITORS
 * 0.8 pF each, top plate on the gate, bottom plate on the quiet source side
-xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
-xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 mult=1 m=1
+xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * CASCODES
 * Half the width of M1 keeps the capacitance on dsp low; the gates sit on vcas,
@@ -25,8 +25,8 @@ xm2n dn vcas dsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 p
 * LOADS
 * About 140 ohm, set by the noise of the load against a gain near 12 dB, and
 * small enough that the follower sits near 0.8 V.
-xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.2 mult=1
-xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.2 mult=1
+xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.2
+xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 
 * WIRE LOADS (estimates)
 cwinp inp vss 20f

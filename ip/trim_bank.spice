@@ -4,7 +4,7 @@
 * BINARY MIM UNITS
 * A 5.3 um unit is about 59 fF. Sized from the whole loop for code 0 near
 * 500 MHz and code 31 near 380 MHz (R2). Bottom plates face the switches.
-xc0 gate n0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=1 m=1
+xc0 gate n0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xc1 gate n1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=2 m=2
 xc2 gate n2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=4 m=4
 xc3 gate n3 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=8 m=8
@@ -14,7 +14,7 @@ xc4 gate n4 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=16 m=16
 * 4 um per unit keeps each bit's Q near 60 at 433.92 MHz with the gate at
 * 1.8 V and the source at 0 V. Off, each unit adds a few fF of drain
 * junction in series with its capacitor, which sets code 0.
-xs0 n0 t0 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+xs0 n0 t0 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs1 n1 t1 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xs2 n2 t2 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 xs3 n3 t3 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8
@@ -23,11 +23,11 @@ xs4 n4 t4 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 * HOLD DEVICES
 * Each floating node is held at the source by a minimum device that stays off,
 * so nothing resistive sits across an off switch (R8).
-xh0 n0 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
-xh1 n1 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
-xh2 n2 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
-xh3 n3 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
-xh4 n4 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 mult=1 m=1
+xh0 n0 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh1 n1 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh2 n2 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh3 n3 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xh4 n4 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOADS (estimates)
 cwgate gate vss 10f
