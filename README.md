@@ -33,7 +33,7 @@ One half is shown; the other is its mirror image. Parts left of the pins are boa
 | lna_core | ip/lna_core.spice | the pair, both banks and the mirror |
 | lna | ip/lna.spice | lna_core and sf_buffer |
 
-Kit transistors and capacitors are given as repeated fingers with m, together with mult, which scales the kit's
+Kit transistors and capacitors with several fingers or units take m, together with mult, which scales the kit's
 mismatch to the whole device. No subcircuit of ours takes m. Every MOS instance gives its junction areas and
 perimeters, and each block carries its estimated wire loads as marked capacitors.
 
@@ -89,7 +89,7 @@ make run      # trims and measures the LNA at typical, and prints the code and i
 make check    # the tests, then signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-`bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest) and calls `make check`.
+`bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest) through `make venv` and calls `make check`.
 
 The project needs the `signoff` command, with ngspice and the SKY130 kit under `$PDK_ROOT`. signoff is the sign-off
 of this project: it runs the benches of signoff/soatune.toml at every corner and over the mismatch samples, and holds
