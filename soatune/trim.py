@@ -9,6 +9,8 @@ import numpy as np
 
 TARGET_HZ = 433.92e6
 CODES = 32
+BAND_HZ = (433.05e6, 434.79e6)
+MATCH_DB = -10.0  # an end code beyond which the target lies must meet this over the band
 
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 _NONFINITE = re.compile(r"[+-]?(nan|inf|infinity)$", re.IGNORECASE)
@@ -81,24 +83,49 @@ def _vertex(x, y):
     return float(np.clip(x[1] + offset, x[0], x[2]))
 
 
+def _level_db(magnitude):
+    return 20 * np.log10(np.maximum(magnitude, 1e-300))
+
+
 def _minimum(freq_hz, s11, label=None):
     freq, magnitude = _curve(freq_hz, s11, label)
-    with np.errstate(divide="ignore"):
-        level_db = 20 * np.log10(np.maximum(magnitude, 1e-300))
-    lowest = int(np.argmin(level_db))
+    lowest = int(np.argmin(magnitude))
 
     if lowest == 0:
-        return Minimum(float(freq[0]), "low"), freq
+        return Minimum(float(freq[0]), "low"), freq, magnitude
     if lowest == freq.size - 1:
-        return Minimum(float(freq[-1]), "high"), freq
+        return Minimum(float(freq[-1]), "high"), freq, magnitude
     span = slice(lowest - 1, lowest + 2)
-    return Minimum(_vertex(freq[span], level_db[span]), None), freq
+    near = magnitude[span]
+    if near[1] >= 1:
+        _fail(label, f"lowest |S11| is {near[1]:.4f} at {_mhz(freq[lowest])}, "
+              f"there is no dip below 1 (no match)")
+    if np.any(near >= 1):
+        where = freq[span][int(np.argmax(near >= 1))]
+        _fail(label, f"|S11| is 1 or more at {_mhz(where)}, next to the lowest sample at "
+              f"{_mhz(freq[lowest])} (dip not resolved)")
+    # Reflected over delivered power. For a series RLC input it is
+    # ((R - Z0)^2 + X^2) / (4 R Z0), a parabola in the reactance X.
+    reflected = near * near / (1 - near * near)
+    return Minimum(_vertex(freq[span], reflected), None), freq, magnitude
 
 
 def curve_minimum(freq_hz, s11):
-    """Frequency of the S11 minimum, from a parabola in dB through the
-    lowest sample and its two neighbours. A minimum on the first or last
-    sample is returned at that sample with edge "low" or "high"."""
+    """Frequency of the S11 minimum, from a parabola through the lowest
+    sample and its two neighbours in |S11|^2 / (1 - |S11|^2), the ratio of
+    reflected to delivered power.
+
+    For a series RLC input with a constant resistance R that ratio is
+    ((R - Z0)^2 + X^2) / (4 R Z0), exactly quadratic in the reactance X,
+    whatever the depth of the dip. What is left is the bend of X in
+    frequency: the estimate lies above the true minimum by at most about
+    h^2 / (2 f0), h the wider of the two sample spacings and f0 the minimum
+    (0.12 MHz with 10 MHz steps at 434 MHz, 0.03 MHz with 5 MHz steps).
+    Other curve shapes get no such bound.
+
+    A minimum on the first or last sample is returned at that sample with
+    edge "low" or "high". |S11| of 1 or more on the three samples raises
+    TrimError, since the ratio has no parabola there."""
     return _minimum(freq_hz, s11)[0]
 
 
@@ -124,6 +151,33 @@ def _code_label(code):
     return f"code {code}"
 
 
+def _check_band(band_hz):
+    try:
+        low, high = (float(value) for value in band_hz)
+    except (TypeError, ValueError):
+        _fail(None, f"band {band_hz!r} is not a pair of frequencies")
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        _fail(None, f"band {band_hz!r} is not a rising pair of positive frequencies")
+    return low, high
+
+
+def _worst_in_band(freq, magnitude, band_hz, label):
+    """(level in dB, frequency) of the highest S11 over the band, from the
+    samples inside it and the band edges interpolated linearly in dB."""
+    low, high = band_hz
+    if low < freq[0] or high > freq[-1]:
+        _fail(label, f"sweep covers {_mhz(freq[0])} to {_mhz(freq[-1])}, not the whole band "
+              f"{low / 1e6:.3f} to {_mhz(high)} that an end code is judged over "
+              f"(band outside the sweep)")
+    level = _level_db(magnitude)
+    inside = (freq > low) & (freq < high)
+    where = np.concatenate(([low], freq[inside], [high]))
+    levels = np.concatenate(([np.interp(low, freq, level)], level[inside],
+                             [np.interp(high, freq, level)]))
+    worst = int(np.argmax(levels))
+    return float(levels[worst]), float(where[worst])
+
+
 def _check_order(minima, label):
     codes = sorted(minima)
     for lower, higher in zip(codes, codes[1:]):
@@ -146,7 +200,7 @@ def _check_spans(spans, label, reference=None):
                   f"{_mhz(start)} to {_mhz(stop)} (truncated sweep)")
 
 
-def _choose(minima, target_hz, codes, label):
+def _choose(minima, curves, target_hz, band_hz, codes, label):
     candidates = sorted(minima)
     distance = [abs(minima[code].freq_hz - target_hz) for code in candidates]
     code = candidates[int(np.argmin(distance))]
@@ -162,8 +216,16 @@ def _choose(minima, target_hz, codes, label):
     neighbour = code + 1 if chosen.freq_hz > target_hz else code - 1
     side = "above" if chosen.freq_hz > target_hz else "below"
     if not 0 <= neighbour < codes:
+        # The target lies beyond an end code. That code is still good when
+        # its own curve meets the match over the whole band.
+        level, where = _worst_in_band(*curves[code], band_hz, label(code))
+        # The tolerance only absorbs rounding in the dB conversion.
+        if level <= MATCH_DB + 1e-9:
+            return Pick(code, chosen.freq_hz, minima)
         _fail(label(code), f"minimum {_mhz(chosen.freq_hz)} is still {side} the target "
-              f"{_mhz(target_hz)} (target outside the trim range)")
+              f"{_mhz(target_hz)} and its S11 reaches {level:.2f} dB at {_mhz(where)}, above "
+              f"{MATCH_DB:.0f} dB in the band {band_hz[0] / 1e6:.3f} to {_mhz(band_hz[1])} "
+              f"(target outside the trim range)")
     if neighbour not in minima:
         _fail(label(neighbour), f"not measured, needed to confirm code {code}")
     if minima[neighbour].edge:
@@ -172,7 +234,7 @@ def _choose(minima, target_hz, codes, label):
     return Pick(code, chosen.freq_hz, minima)
 
 
-def _pick(curves, target_hz, label):
+def _pick(curves, target_hz, band_hz, label):
     for code in curves:
         if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
             _fail(label(code), f"outside the trim codes 0 to {CODES - 1}")
@@ -180,27 +242,35 @@ def _pick(curves, target_hz, label):
         if code not in curves:
             _fail(_code_label(code), "no curve given (missing code)")
 
+    band_hz = _check_band(band_hz)
     minima = {}
+    measured = {}
     spans = {}
     for code in range(CODES):
         freq_hz, s11 = curves[code]
-        minima[code], freq = _minimum(freq_hz, s11, label(code))
+        minima[code], freq, magnitude = _minimum(freq_hz, s11, label(code))
+        measured[code] = (freq, magnitude)
         spans[code] = (freq[0], freq[-1])
     _check_spans(spans, label)
     _check_order(minima, label)
-    return _choose(minima, target_hz, CODES, label)
+    return _choose(minima, measured, target_hz, band_hz, CODES, label)
 
 
-def pick(curves, target_hz=TARGET_HZ):
+def pick(curves, target_hz=TARGET_HZ, band_hz=BAND_HZ):
     """Code whose S11 minimum lies nearest the target. curves maps every
-    code 0..31 to (freq_hz, s11)."""
-    return _pick(curves, target_hz, _code_label)
+    code 0..31 to (freq_hz, s11). When that code is 0 or 31 and the target
+    lies beyond it, the code is taken only if its S11 is at most -10 dB
+    over the whole band_hz, judged from its samples with the band edges
+    interpolated in dB."""
+    return _pick(curves, target_hz, band_hz, _code_label)
 
 
-def bisect(sweep, target_hz=TARGET_HZ, codes=CODES):
-    """Same pick as the full sweep from at most ceil(log2(codes + 1))
-    calls of sweep(code) -> (freq_hz, s11)."""
+def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ):
+    """Same pick as the full sweep, end-code rule included, from at most
+    ceil(log2(codes + 1)) calls of sweep(code) -> (freq_hz, s11)."""
+    band_hz = _check_band(band_hz)
     minima = {}
+    measured = {}
     spans = {}
     swept = []
 
@@ -208,7 +278,8 @@ def bisect(sweep, target_hz=TARGET_HZ, codes=CODES):
         if code not in minima:
             swept.append(code)
             freq_hz, s11 = sweep(code)
-            minima[code], freq = _minimum(freq_hz, s11, _code_label(code))
+            minima[code], freq, magnitude = _minimum(freq_hz, s11, _code_label(code))
+            measured[code] = (freq, magnitude)
             spans[code] = (freq[0], freq[-1])
         return minima[code]
 
@@ -226,7 +297,7 @@ def bisect(sweep, target_hz=TARGET_HZ, codes=CODES):
     # Every sweep must cover the window of the first one.
     _check_spans(spans, _code_label, spans[swept[0]])
     _check_order(minima, _code_label)
-    return _choose(minima, target_hz, codes, _code_label)
+    return _choose(minima, measured, target_hz, band_hz, codes, _code_label)
 
 
 # TOUCHSTONE INPUT
@@ -370,7 +441,7 @@ def main(argv=None):
             def label(code):
                 return f"{files[code]} (code {code})" if code in files else _code_label(code)
 
-            result = _pick(curves, TARGET_HZ, label)
+            result = _pick(curves, TARGET_HZ, BAND_HZ, label)
     except TrimError as error:
         print(str(error), file=sys.stderr)
         return 1

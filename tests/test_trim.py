@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +11,8 @@ import numpy as np
 import pytest
 
 from soatune import trim
-from soatune.trim import TARGET_HZ, TrimError, bisect, curve_minimum, pick, read_touchstone
+from soatune.trim import (BAND_HZ, TARGET_HZ, TrimError, bisect, curve_minimum, pick,
+                          read_touchstone)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -57,6 +59,18 @@ def run_cli(*arguments):
                           capture_output=True, text=True, cwd=ROOT, env=environment)
 
 
+def bound_hz(freq, minimum_hz):
+    """The documented error bound of the estimator on a series RLC: h^2 /
+    (2 f0), h the widest step of the sweep, plus 1 % and 1 kHz for the
+    rounding of Touchstone values."""
+    step = np.max(np.abs(np.diff(np.sort(freq))))
+    return 1.01 * step * step / (2 * minimum_hz) + 1e3
+
+
+def reported_mhz(message):
+    return [float(value) * 1e6 for value in re.findall(r"(\d+\.\d+) MHz", message)]
+
+
 # MINIMUM SEARCH
 
 def test_minimum_between_grid_points():
@@ -85,14 +99,153 @@ def test_minimum_at_either_edge():
     assert curve_minimum(freq[::-1], make_cases.match_curve(freq[::-1], 500e6)) == (470e6, "high")
 
 
+def test_minimum_needs_s11_below_one():
+    curves = load("nominal")
+    freq, s11 = curves[9]
+    lowest = int(np.argmin(np.abs(s11)))
+    s11 = s11.copy()
+    s11[lowest + 1] = 1.0
+    curves[9] = (freq, s11)
+    with pytest.raises(TrimError, match=rf"^code 9: \|S11\| is 1 or more at "
+                                        rf"{freq[lowest + 1] / 1e6:.3f} MHz, next to the lowest "
+                                        rf"sample at {freq[lowest] / 1e6:.3f} MHz \(dip not resolved\)$"):
+        pick(curves)
+    freq = np.linspace(400e6, 470e6, 36)
+    with pytest.raises(TrimError, match=r"^lowest \|S11\| is 1\.0000 at 436\.000 MHz, "
+                                        r"there is no dip below 1 \(no match\)$"):
+        curve_minimum(freq, 1 + ((freq - 436e6) / 100e6) ** 2)
+
+
+# SERIES RLC CURVES
+
+# (reference impedance, series inductance): loaded Q about 3, 5 and 10
+RLC_INPUTS = [(50.0, 110e-9), (100.0, 318e-9), (100.0, 600e-9)]
+# (dip depth in dB, resistance above the reference): a deep and a shallow dip on each side
+RLC_DEPTHS = [(-30.0, False), (-20.0, True), (-12.0, False), (-12.0, True)]
+RLC_STEPS = [1e6, 5e6, 10e6]
+
+
+def rlc(freq, minimum_hz, depth_db, z0, inductance, above=False):
+    resistance = make_cases.resistance_for_depth(depth_db, z0, above)
+    return make_cases.series_rlc(freq, minimum_hz, resistance, inductance, z0)
+
+
+def check_rlc_estimate(freq, s11, minimum_hz):
+    estimate = curve_minimum(freq, s11)
+    assert estimate.edge is None
+    error = estimate.freq_hz - minimum_hz
+    # above the true minimum by at most about h^2 / (2 f0), never by 0.2 MHz
+    assert -1 <= error <= bound_hz(freq, minimum_hz) - 1e3
+    assert abs(error) < 0.2e6
+    backward = curve_minimum(freq[::-1], s11[::-1])
+    assert backward == pytest.approx(estimate, abs=1e-3)
+    return error
+
+
+@pytest.mark.parametrize("z0, inductance", RLC_INPUTS, ids=["50ohm-110nH", "100ohm-318nH",
+                                                            "100ohm-600nH"])
+@pytest.mark.parametrize("depth_db, above", RLC_DEPTHS, ids=["-30dB", "-20dB-high", "-12dB",
+                                                            "-12dB-high"])
+@pytest.mark.parametrize("step", RLC_STEPS, ids=["1MHz", "5MHz", "10MHz"])
+def test_rlc_minimum_known_answer(z0, inductance, depth_db, above, step):
+    for minimum_hz in (401.3e6, TARGET_HZ, 467.7e6):
+        # the model's own answer: the dip is exactly at 1/(2 pi sqrt(LC)) and depth_db deep
+        at = np.array([minimum_hz - 1e3, minimum_hz, minimum_hz + 1e3])
+        level = np.abs(rlc(at, minimum_hz, depth_db, z0, inductance, above))
+        assert 20 * np.log10(level[1]) == pytest.approx(depth_db, abs=1e-9)
+        assert level[1] < level[0] and level[1] < level[2]
+
+        errors = []
+        for phase in np.linspace(0, 1, 20, endpoint=False):
+            freq = np.arange(340e6, 530e6, step) + phase * step
+            errors.append(check_rlc_estimate(
+                freq, rlc(freq, minimum_hz, depth_db, z0, inductance, above), minimum_hz))
+        # the grid phase moves the error, so the test did not only meet easy grids
+        assert max(errors) > 0.5 * step * step / (2 * minimum_hz)
+
+
+def test_rlc_minimum_on_uneven_grids():
+    rng = np.random.default_rng(20240611)
+    for _ in range(300):
+        z0, inductance = RLC_INPUTS[rng.integers(len(RLC_INPUTS))]
+        depth_db = rng.uniform(-30, -12)
+        minimum_hz = rng.uniform(400e6, 470e6)
+        freq = 330e6 + np.cumsum(rng.uniform(0.5e6, 10e6, 60))
+        freq = freq[freq < 540e6]
+        check_rlc_estimate(freq, rlc(freq, minimum_hz, depth_db, z0, inductance,
+                                     rng.random() < 0.5), minimum_hz)
+
+
+def rlc_grids():
+    rng = np.random.default_rng(433)
+    for step in RLC_STEPS:
+        for phase in (0.0, 0.37, 0.71):
+            yield f"{step / 1e6:g}MHz+{phase}", np.arange(370e6, 500e6, step) + phase * step
+    for number in range(3):
+        yield f"uneven{number}", 370e6 + np.cumsum(rng.uniform(1e6, 10e6, 40))
+
+
+RLC_GRIDS = dict(rlc_grids())
+
+
+def rlc_code_sets(freq, seed):
+    """Sets of 32 series RLC curves whose minima fall 3 to 6 MHz a code,
+    with the target walked across the gap between two codes."""
+    rng = np.random.default_rng(seed)
+    for spacing in (3e6, 4.5e6, 6e6, None):
+        for anchor in (0, 9, 20, 30):
+            for position in np.linspace(0, 1, 10, endpoint=False):
+                gaps = rng.uniform(3e6, 6e6, 31) if spacing is None else np.full(31, spacing)
+                # code anchor sits position * gap above the target, code anchor + 1 below it
+                tops = np.concatenate(([0], np.cumsum(gaps)))
+                minima = TARGET_HZ + position * gaps[anchor] + tops[anchor] - tops
+                z0, inductance = RLC_INPUTS[rng.integers(len(RLC_INPUTS))]
+                depths = rng.uniform(-30, -12, 32)
+                above = rng.random(32) < 0.5
+                yield minima, {code: (freq, rlc(freq, minima[code], depths[code], z0, inductance,
+                                                 above[code])) for code in range(32)}
+
+
+@pytest.mark.parametrize("grid", list(RLC_GRIDS))
+def test_rlc_code_sets_pick_nearest(grid):
+    decisive = 0
+    for minima, curves in rlc_code_sets(RLC_GRIDS[grid], seed=17):
+        distance = np.abs(minima - TARGET_HZ)
+        nearest, second = np.argsort(distance)[:2]
+        result = pick(curves).code
+        if distance[second] - distance[nearest] > 0.5e6:
+            decisive += 1
+            assert result == nearest, f"true minima {minima[[nearest, second]]}"
+        else:
+            assert result in (nearest, second)
+        sweep, calls = counted(curves)
+        assert bisect(sweep).code == result
+        assert len(calls) <= 6
+    assert decisive >= 120
+
+
 # FULL SWEEP PICK
 
 @pytest.mark.parametrize("name", GOOD_SETS)
 def test_pick_known_code(name):
-    result = pick(load(name))
+    curves = load(name)
+    result = pick(curves)
     assert result.code == MANIFEST[name]["expected"]
-    assert abs(result.freq_hz - MANIFEST[name]["minima_hz"][result.code]) < 50e3
+    expected = MANIFEST[name]["minima_hz"][result.code]
+    tolerance = max(50e3, bound_hz(curves[result.code][0], expected))
+    assert abs(result.freq_hz - expected) < tolerance
     assert sorted(result.minima) == list(range(32))
+
+
+def test_coarse_deep_dips():
+    # 10 MHz steps and -30 dB dips: a parabola in dB picked code 18, 2.50 MHz
+    # from the target, over code 17, 0.50 MHz from it
+    curves = load("coarse")
+    result = pick(curves)
+    assert result.code == 17
+    for code in (16, 17, 18):
+        expected = MANIFEST["coarse"]["minima_hz"][code]
+        assert 0 <= result.minima[code].freq_hz - expected < 0.2e6
 
 
 def test_between_case_needs_the_fit():
@@ -214,9 +367,12 @@ def test_sweep_cut_at_a_row_boundary():
 def test_swapped_codes_break_order():
     curves = load("nominal")
     curves[10], curves[11] = curves[11], curves[10]
-    with pytest.raises(TrimError, match=r"^code 11: minimum 461\.3\d\d MHz is not below "
-                                        r"code 10's 457\.4\d\d MHz \(broken order\)$"):
+    with pytest.raises(TrimError, match=r"^code 11: minimum \d+\.\d{3} MHz is not below "
+                                        r"code 10's \d+\.\d{3} MHz \(broken order\)$") as caught:
         pick(curves)
+    # the minima named are those of the swapped curves, 461.290 and 457.419 MHz
+    minima = MANIFEST["nominal"]["minima_hz"]
+    assert reported_mhz(str(caught.value)) == pytest.approx([minima[10], minima[11]], abs=5e3)
 
 
 def test_edge_minimum_counts_as_bound_in_order():
@@ -243,6 +399,115 @@ def test_target_outside_trim_range():
         pick(curves, target_hz=370e6)
     with pytest.raises(TrimError, match=r"^code 0: .* still below the target .* \(target outside"):
         pick(curves, target_hz=510e6)
+
+
+# END CODES
+
+@pytest.mark.parametrize("name, code", [("end31_in_band", 31), ("end0_in_band", 0)])
+def test_end_code_meeting_the_band_is_picked(name, code):
+    curves = load(name)
+    minimum = MANIFEST[name]["minima_hz"][code]
+    # the target lies beyond the end code, so no neighbour confirms it
+    assert (minimum > TARGET_HZ) == (code == 31)
+    assert BAND_HZ[0] < minimum < BAND_HZ[1]
+    result = pick(curves)
+    assert result.code == code
+    assert abs(result.freq_hz - minimum) < 50e3
+    sweep, calls = counted(curves)
+    assert bisect(sweep).code == code
+    assert len(calls) <= 6
+
+
+END_REFUSED = {
+    "end31_out_of_band": r"^code 31: minimum 450\.0\d\d MHz is still above the target 433\.920 MHz "
+                         r"and its S11 reaches -8\.58 dB at 433\.050 MHz, above -10 dB in the "
+                         r"band 433\.050 to 434\.790 MHz \(target outside the trim range\)$",
+    "end0_out_of_band": r"^code 0: minimum 418\.0\d\d MHz is still below the target 433\.920 MHz "
+                        r"and its S11 reaches -8\.91 dB at 434\.790 MHz, above -10 dB in the "
+                        r"band 433\.050 to 434\.790 MHz \(target outside the trim range\)$",
+}
+
+
+@pytest.mark.parametrize("name", list(END_REFUSED))
+def test_end_code_missing_the_band_is_refused(name):
+    curves = load(name)
+    with pytest.raises(TrimError, match=END_REFUSED[name]):
+        pick(curves)
+    sweep, calls = counted(curves)
+    with pytest.raises(TrimError, match=END_REFUSED[name]):
+        bisect(sweep)
+    assert len(calls) <= 6
+
+
+def v_dip(freq, minimum_hz, slope_db_per_hz, floor_db=-30.0):
+    """|S11| falling linearly in dB to floor_db at minimum_hz."""
+    level = np.minimum(floor_db + slope_db_per_hz * np.abs(freq - minimum_hz), -0.1)
+    return 10 ** (level / 20)
+
+
+@pytest.mark.parametrize("edge_db, picked", [(-10.0, True), (-9.99, False)])
+def test_end_code_band_threshold(edge_db, picked):
+    curves = load("end31_in_band")
+    freq = np.arange(400e6, 520.1e6, 0.5e6)
+    # S11 is edge_db at 433.05 MHz, between the samples at 433.0 and 433.5 MHz
+    slope = (edge_db + 30) / (434.7e6 - BAND_HZ[0])
+    curves[31] = (freq, v_dip(freq, 434.7e6, slope))
+    sweep, _ = counted(curves)
+    if picked:
+        assert pick(curves).code == bisect(sweep).code == 31
+    else:
+        message = r"^code 31: .* reaches -9\.99 dB at 433\.050 MHz, above -10 dB .*\(target outside"
+        with pytest.raises(TrimError, match=message):
+            pick(curves)
+        with pytest.raises(TrimError, match=message):
+            bisect(sweep)
+
+
+def test_band_edges_interpolated_in_db():
+    curves = load("end31_in_band")
+    freq = np.arange(400e6, 520.1e6, 2e6)
+    level = np.full(freq.size, -1.0)
+    for f_mhz, db in [(430, -3), (432, -5), (434, -15), (436, -25), (438, -20), (440, -15),
+                      (442, -10), (444, -5)]:
+        level[np.isclose(freq, f_mhz * 1e6)] = db
+    curves[31] = (freq, 10 ** (level / 20))
+    # 433.05 MHz lies 0.525 of the way from 432 to 434 MHz: -10.25 dB in dB, but
+    # -8.87 dB if the magnitude were interpolated
+    assert pick(curves).code == 31
+    sweep, _ = counted(curves)
+    assert bisect(sweep).code == 31
+
+
+@pytest.mark.parametrize("code", [31, 0])
+def test_end_code_band_outside_sweep(code):
+    if code == 31:
+        freq = np.arange(380e6, 434.61e6, 0.2e6)
+        minima = make_cases.end_high_minima(434.2e6)
+        message = r"^code 31: sweep covers 380\.000 MHz to 434\.600 MHz, not the whole band"
+    else:
+        freq = np.arange(433.2e6, 490e6, 0.2e6)
+        minima = make_cases.end_low_minima(433.6e6)
+        message = r"^code 0: sweep covers 433\.200 MHz to 489\.800 MHz, not the whole band"
+    message += r" 433\.050 to 434\.790 MHz that an end code is judged over \(band outside the sweep\)$"
+    curves = {number: (freq, make_cases.match_curve(freq, value))
+              for number, value in enumerate(minima)}
+    with pytest.raises(TrimError, match=message):
+        pick(curves)
+    sweep, calls = counted(curves)
+    with pytest.raises(TrimError, match=message):
+        bisect(sweep)
+    assert len(calls) <= 6
+
+
+@pytest.mark.parametrize("band", [(434.79e6, 433.05e6), (433.05e6, np.nan), "band", (1, 2, 3)])
+def test_bad_band(band):
+    curves = load("nominal")
+    with pytest.raises(TrimError, match=r"^band .* is not a"):
+        pick(curves, band_hz=band)
+    sweep, calls = counted(curves)
+    with pytest.raises(TrimError, match=r"^band .* is not a"):
+        bisect(sweep, band_hz=band)
+    assert calls == []
 
 
 # BISECTION
@@ -317,9 +582,13 @@ def test_cli_missing_and_swapped(tmp_path):
     (tmp_path / "swap.tmp").rename(tmp_path / "s11_code11.s1p")
     result = run_cli(*sorted(tmp_path.glob("*.s1p")))
     assert result.returncode == 1 and result.stdout == ""
-    assert result.stderr.startswith(f"{tmp_path / 's11_code11.s1p'} (code 11): minimum 461.3")
-    assert result.stderr.endswith("below code 10's 457.450 MHz (broken order)\n")
+    assert result.stderr.startswith(f"{tmp_path / 's11_code11.s1p'} (code 11): minimum ")
+    assert result.stderr.endswith(" MHz (broken order)\n")
     assert result.stderr.count("\n") == 1
+    # the true minima of the swapped curves are 461.290 and 457.419 MHz
+    minima = MANIFEST["nominal"]["minima_hz"]
+    named = reported_mhz(result.stderr.split("(code 11): ", 1)[1])
+    assert named == pytest.approx([minima[10], minima[11]], abs=5e3)
 
     (tmp_path / "s11_code07.s1p").unlink()
     result = run_cli(*sorted(tmp_path.glob("*.s1p")))
@@ -342,3 +611,24 @@ def test_cli_bad_names(tmp_path, capsys):
     assert trim.main([str(tmp_path / "s11_code04.s1p")] + arguments[:4]) == 1
     captured = capsys.readouterr()
     assert captured.out == "" and "s11_code04.s1p: cannot read" in captured.err
+
+
+@pytest.mark.parametrize("name, code", [("end31_in_band", 31), ("end0_in_band", 0), ("coarse", 17)])
+def test_cli_picks_end_codes_and_coarse_sweeps(name, code):
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *files(name))
+        assert (result.returncode, result.stdout, result.stderr) == (0, f"{code}\n", "")
+
+
+@pytest.mark.parametrize("name, code", [("end31_out_of_band", 31), ("end0_out_of_band", 0)])
+def test_cli_refuses_end_code_missing_the_band(name, code):
+    tail = END_REFUSED[name].split(": ", 1)[1]
+    result = run_cli(*files(name))
+    assert (result.returncode, result.stdout) == (1, "")
+    path = CASES / name / f"s11_code{code:02d}.s1p"
+    assert re.match(re.escape(f"{path} (code {code}): ") + tail, result.stderr.rstrip("\n"))
+    assert result.stderr.count("\n") == 1
+    result = run_cli("--bisect", *files(name))
+    assert (result.returncode, result.stdout) == (1, "")
+    assert re.match(END_REFUSED[name], result.stderr.rstrip("\n"))
+    assert result.stderr.count("\n") == 1

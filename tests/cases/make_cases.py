@@ -15,13 +15,28 @@ L_IN = 318e-9
 
 # CURVE MODEL
 
-def match_curve(freq_hz, minimum_hz):
-    """S11 of a series RLC input tuned to minimum_hz. |S11| is lowest
-    exactly where the reactance vanishes."""
+def series_rlc(freq_hz, minimum_hz, resistance, inductance, z0):
+    """S11 of a series RLC in front of a z0 reference, with the
+    capacitance that tunes it to minimum_hz = 1 / (2 pi sqrt(L C)). |S11|
+    is lowest exactly there, where the reactance vanishes, whatever the
+    resistance; the resistance sets the depth, |R - z0| / (R + z0)."""
     omega = 2 * np.pi * np.asarray(freq_hz, dtype=float)
-    capacitance = 1 / ((2 * np.pi * minimum_hz) ** 2 * L_IN)
-    impedance = R_IN + 1j * (omega * L_IN - 1 / (omega * capacitance))
-    return (impedance - Z0) / (impedance + Z0)
+    capacitance = 1 / ((2 * np.pi * minimum_hz) ** 2 * inductance)
+    impedance = resistance + 1j * (omega * inductance - 1 / (omega * capacitance))
+    return (impedance - z0) / (impedance + z0)
+
+
+def resistance_for_depth(depth_db, z0, above=False):
+    """Resistance whose series RLC dips to depth_db at resonance, below
+    z0 or (above=True) above it."""
+    ratio = 10 ** (depth_db / 20)
+    return z0 * (1 + ratio) / (1 - ratio) if above else z0 * (1 - ratio) / (1 + ratio)
+
+
+def match_curve(freq_hz, minimum_hz):
+    """S11 of the project's series RLC input (R_IN, L_IN, Z0) tuned to
+    minimum_hz."""
+    return series_rlc(freq_hz, minimum_hz, R_IN, L_IN, Z0)
 
 
 def nominal_minima():
@@ -32,6 +47,23 @@ def between_minima():
     # Code 17 is nearest the target, but on the 2 MHz grid the sample
     # nearest the target belongs to code 18.
     return [435.6e6 - (code - 17) * 3.5e6 for code in range(CODES)]
+
+
+def coarse_minima():
+    # Code 17 is 0.50 MHz from the target and code 18 2.50 MHz. On the 10
+    # MHz grid with -30 dB dips a parabola in dB put code 17 at 434.88 MHz
+    # and code 18 at 433.06 MHz, and so picked code 18.
+    return [434.42e6 - (code - 17) * 3e6 for code in range(CODES)]
+
+
+def end_high_minima(code31_hz):
+    # Code 31, the lowest minimum, sits at code31_hz, above the target.
+    return [code31_hz + (31 - code) * 120e6 / 31 for code in range(CODES)]
+
+
+def end_low_minima(code0_hz):
+    # Code 0, the highest minimum, sits at code0_hz, below the target.
+    return [code0_hz - code * 120e6 / 31 for code in range(CODES)]
 
 
 def window(start_mhz, stop_mhz, step_mhz=2):
@@ -46,6 +78,21 @@ SETS = {
     "pick_edge": dict(minima=nominal_minima(), freq=window(440, 520), fault="edge-limited pick"),
     "neighbour_edge": dict(minima=nominal_minima(), freq=window(433, 519),
                            fault="edge-limited neighbour"),
+    "coarse": dict(minima=coarse_minima(), freq=window(375, 505, 10),
+                   resistance=resistance_for_depth(-30, Z0), expected=17),
+    # A long gate coil: code 31's minimum 434.70 MHz lies in the band, its
+    # S11 is -18.5 dB or lower over 433.05 to 434.79 MHz.
+    "end31_in_band": dict(minima=end_high_minima(434.70e6), freq=window(400, 520),
+                          expected=31),
+    # Code 31 at 450 MHz only reaches -8.6 dB at 433.05 MHz.
+    "end31_out_of_band": dict(minima=end_high_minima(450e6), freq=window(400, 520),
+                              fault="target outside the trim range"),
+    # A short gate coil: code 0's minimum 433.20 MHz lies in the band.
+    "end0_in_band": dict(minima=end_low_minima(433.20e6), freq=window(350, 470),
+                         expected=0),
+    # Code 0 at 418 MHz only reaches -8.9 dB at 434.79 MHz.
+    "end0_out_of_band": dict(minima=end_low_minima(418e6), freq=window(350, 470),
+                             fault="target outside the trim range"),
 }
 
 
@@ -60,11 +107,11 @@ def touchstone(freq_hz, s11, note=""):
     return "\n".join(lines) + "\n"
 
 
-def write_set(name, minima, freq):
+def write_set(name, minima, freq, resistance=R_IN):
     folder = HERE / name
     folder.mkdir()
     for code, minimum in enumerate(minima):
-        text = touchstone(freq, match_curve(freq, minimum),
+        text = touchstone(freq, series_rlc(freq, minimum, resistance, L_IN, Z0),
                           f"code {code}, S11 minimum at {minimum:.0f} Hz")
         (folder / f"s11_code{code:02d}.s1p").write_text(text)
 
@@ -95,7 +142,7 @@ def main():
         shutil.rmtree(HERE / name, ignore_errors=True)
     manifest = {"generated_by": "tests/cases/make_cases.py", "sets": {}}
     for name, spec in SETS.items():
-        write_set(name, spec["minima"], spec["freq"])
+        write_set(name, spec["minima"], spec["freq"], spec.get("resistance", R_IN))
         manifest["sets"][name] = {
             "expected": spec.get("expected"),
             "fault": spec.get("fault"),
