@@ -11,7 +11,8 @@
 
 * SUPPLY AND REFERENCE
 vdd vddb 0 {vdd}
-iref vddb irefb 50u
+xiref vddb irefb irefset iref_source
+iset irefset 0 50u
 
 * TRIM CODE
 xtrim b4 b3 b2 b1 b0 trim_drive code=16 level={vdd}
@@ -24,7 +25,7 @@ rload outp outn 100
 
 .control
 set num_threads=1
-save xboard.inp xboard.srcp
+save xboard.inp xboard.srcp xboard.iref v.xboard.vmsp#branch
 op
 
 * M1 OF THE P SIDE
@@ -37,11 +38,13 @@ let cgd_a = -@m.xboard.xdut.xcore.xpair.xm1pa.msky130_fd_pr__nfet_01v8[cgd] + @m
 let cgd_b = -@m.xboard.xdut.xcore.xpair.xm1pb.msky130_fd_pr__nfet_01v8[cgd] + @m.xboard.xdut.xcore.xpair.xm1pb.msky130_fd_pr__nfet_01v8[cgdo]
 let m1_cgs_ff = 1e15*(cgs_a + cgs_b)
 let m1_cgd_ff = 1e15*(cgd_a + cgd_b)
-let m1_id_ma = 1e3*(@m.xboard.xdut.xcore.xpair.xm1pa.msky130_fd_pr__nfet_01v8[id] + @m.xboard.xdut.xcore.xpair.xm1pb.msky130_fd_pr__nfet_01v8[id])
+let m1_id_ma = 1e3*v.xboard.vmsp#branch
+let iref_pin_v = v(xboard.iref)
 
 print m1_gm_ms
 print m1_cgs_ff
 print m1_cgd_ff
 print m1_id_ma
+print iref_pin_v
 .endc
 .end

@@ -12,7 +12,8 @@
 * SUPPLY AND REFERENCE
 * The reference rises with the supply, so the pin never takes 50 uA at 0 V.
 vdd vddb 0 pwl(0 0 1u {vdd})
-iref vddb irefb pwl(0 0 1u 50u)
+xiref vddb irefb irefset iref_source
+iset irefset 0 pwl(0 0 1u 50u)
 
 * TRIM CODE
 .param code=0
@@ -36,14 +37,15 @@ foreach code 0 31
   reset
 
   * reset clears the save list, so it is given again for every code
-  save vddb i(vdd) @iref[current] @m.xboard.xdut.xcore.xpair.xm1pa.msky130_fd_pr__nfet_01v8[id] @m.xboard.xdut.xcore.xpair.xm1pb.msky130_fd_pr__nfet_01v8[id]
+  save vddb v.xboard.vmvdd#branch v.xboard.vmiref#branch v.xboard.vmsp#branch v.xboard.vmsn#branch
   tran 10n 100u
 
-  let supply = -i(vdd)
-  let m1 = @m.xboard.xdut.xcore.xpair.xm1pa.msky130_fd_pr__nfet_01v8[id] + @m.xboard.xdut.xcore.xpair.xm1pb.msky130_fd_pr__nfet_01v8[id]
-  let reference = @iref[current]
+  let supply = v.xboard.vmvdd#branch + v.xboard.vmiref#branch
+  let m1 = v.xboard.vmsp#branch
+  let m1n = v.xboard.vmsn#branch
+  let reference = v.xboard.vmiref#branch
   let supply_voltage = v(vddb)
-  linearize supply m1 reference supply_voltage
+  linearize supply m1 m1n reference supply_voltage
   let before = (time ge 60u) and (time lt 80u)
   let after = time ge 80u
   let supply_before = mean(supply*before)/mean(before)
@@ -57,6 +59,8 @@ foreach code 0 31
     set power_code$code = "$&power"
     let m1_ua = 1e6*mean(m1*after)/mean(after)
     set m1_code$code = "$&m1_ua"
+    let m1n_ua = 1e6*mean(m1n*after)/mean(after)
+    set m1n_code$code = "$&m1n_ua"
     let target_ua = 24e6*mean(reference*after)/mean(after)
     set target_code$code = "$&target_ua"
   end
@@ -68,9 +72,11 @@ if $power_code31 > power_mw
   let power_mw = $power_code31
 end
 let m1_id_ua = $m1_code0
+let m1n_id_ua = $m1n_code0
 let mirror_target_ua = $target_code0
 print power_mw
 print m1_id_ua
+print m1n_id_ua
 print mirror_target_ua
 .endc
 .end

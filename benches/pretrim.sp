@@ -9,6 +9,7 @@
 .include ../board/board.spice
 .param vdd=1.8
 .param code=0
+.param lg={lg_nominal}
 .include ports.cir
 
 .control

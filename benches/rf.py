@@ -22,12 +22,17 @@ def bench(work):
     out_ports_v = rig.read_values(work.folder / "rf_op", 2)
 
     # NOISE AT THE PICKED CODE
-    deck = rig.write_deck(work, "rf_noise", f"noise figure at {work.corner}", ["rf_noise.cir"], params)
+    # An instance temp on a resistor does not give 290 K in ngspice-45, while
+    # dtemp against the circuit temperature does.
+    noise_params = dict(params, source_dtemp=f"{rig.source_dtemp(work.temp_c):.4f}")
+    deck = rig.write_deck(work, "rf_noise", f"noise figure at {work.corner}", ["rf_noise.cir"], noise_params)
     rig.simulate(work, deck, ["noise_op", "noise_total", "noise_amplifier"])
     total, hold = rig.read_values(work.folder / "noise_total", 2)
     amplifier = rig.read_values(work.folder / "noise_amplifier", 1)[0]
     nf_db = measure.noise_figure_db(total, total - amplifier)
-    out_open_v = rig.read_values(work.folder / "noise_op", 2)
+    operating_point = rig.read_values(work.folder / "noise_op", 4)
+    out_open_v = operating_point[:2]
+    iref_pin_v, supply_v = operating_point[2:]
 
     figure("code", pick.code)
     figure("fmin_mhz", pick.freq_hz / 1e6)
@@ -37,6 +42,8 @@ def bench(work):
     figure("s21_db", s21_db)
     figure("gain_imbalance_pn_db", imbalance_pn_db)
     figure("gain_imbalance_np_db", imbalance_np_db)
+    figure("iref_pin_v", iref_pin_v)
+    figure("iref_compliance_v", supply_v - iref_pin_v)
 
     # OUTPUT BIAS WITH AND WITHOUT PORTS
     shift_v = out_ports_v - out_open_v

@@ -1,18 +1,19 @@
 * SUPPLY, REFERENCE AND TRIM
 vdd vddb 0 {vdd}
-iref vddb irefb 50u
+xiref vddb irefb irefset iref_source
+iset irefset 0 50u
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 
 * AMPLIFIER ON THE BOARD
-xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lna_board
+xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lna_board lg={lg}
 
 * SOURCE AND LOAD
 * The source resistors are held at 290 K. The load is noiseless so that the
 * figure is that of the amplifier and board alone.
 vsource drivep 0 dc 0 ac 1
 esource driven 0 drivep 0 -1
-rsourcep drivep rfp 50 temp=16.85
-rsourcen driven rfn 50 temp=16.85
+rsourcep drivep rfp 50 dtemp={source_dtemp}
+rsourcen driven rfn 50 dtemp={source_dtemp}
 rload outp outn 100 noisy=0
 
 .control
@@ -21,7 +22,7 @@ set wr_singlescale
 
 * OUTPUT LEVEL WITHOUT PORTS
 op
-wrdata noise_op v(outp) v(outn)
+wrdata noise_op v(outp) v(outn) v(xboard.iref) v(vddb)
 
 * TOTAL NOISE AND HOLD DEVICES
 noise v(outp,outn) vsource lin 1 433.92meg 433.92meg 1

@@ -16,6 +16,7 @@ from soatune import measure, trim  # noqa: E402
 BENCHES = ROOT / "benches"
 UPPER_LEVELS = ("ip/lna_core.spice", "ip/lna.spice", "board/board.spice")
 CODES = 32
+SOURCE_KELVIN = 290.0
 PORTS = 4
 LOAD_OHM = 100.0
 PERIODS = 120  # the gate chokes settle with a time constant near 30 periods
@@ -35,6 +36,7 @@ class Workspace(NamedTuple):
     header: Path
     netlist: Path
     corner: str
+    temp_c: float
 
 
 # RUN FOLDER
@@ -51,11 +53,20 @@ def workspace():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not values[name].is_file():
             raise BenchError(f"{values[name]}: file missing")
+    try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a temperature, run the bench through signoff") from None
     return Workspace(values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"],
-                     os.environ.get("SIGNOFF_CORNER", "unknown"))
+                     os.environ.get("SIGNOFF_CORNER", "unknown"), temp_c)
 
 
 # DECKS
+
+def source_dtemp(temp_c):
+    """dtemp that holds a resistor at SOURCE_KELVIN at circuit temperature temp_c."""
+    return SOURCE_KELVIN - 273.15 - temp_c
+
 
 def write_deck(work, name, title, bodies, params=None):
     lines = [f"* {title}",
@@ -66,6 +77,8 @@ def write_deck(work, name, title, bodies, params=None):
         if not path.is_file():
             raise BenchError(f"{path}: file missing")
         lines.append(f".include {path}")
+    # The gate coil moves only when a row asks for a detuned board.
+    lines.append(f".param lg={os.environ.get('SIGNOFF_LG') or '{lg_nominal}'}")
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
     for body in bodies:

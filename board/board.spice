@@ -25,7 +25,8 @@ lesl mid2 b 0.4n
 * LNA ON THE BOARD
 * rfp and rfn face the DC blocks. The trim lines are driven through 1 kohm and
 * vss leaves the die on two bond wires. Board ground is node 0.
-.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lg=46.5n ls=6.2n
+.param lg_nominal=46.5n
+.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lg={lg_nominal} ls=6.2n
 xdcp rfp gcp dcblock
 xdcn rfn gcn dcblock
 xlgp gcp gbp coil inductance={lg}
@@ -34,13 +35,19 @@ xbgp inp gbp vss bond
 xbgn inn gbn vss bond
 xbsp srcp sbp vss bond
 xbsn srcn sbn vss bond
-xlsp sbp 0 coil inductance={ls}
-xlsn sbn 0 coil inductance={ls}
+xlsp sbp msp coil inductance={ls}
+xlsn sbn msn coil inductance={ls}
+vmsp msp 0 0
+vmsn msn 0 0
 
-xbvdd vdd vddb vss bond
+* Zero-volt meters on the board side give the supply, reference and M1
+* currents on the schematic and on the drawn core alike.
+vmvdd vddb vddm 0
+vmiref irefb irefm 0
+xbvdd vdd vddm vss bond
 xbvss1 vss 0 vss bond
 xbvss2 vss 0 vss bond
-xbiref iref irefb vss bond
+xbiref iref irefm vss bond
 
 rt4 b4 t4b 1k
 rt3 b3 t3b 1k
@@ -65,3 +72,11 @@ vb2 b2 0 {level*(floor(code/4)-2*floor(code/8))}
 vb1 b1 0 {level*(floor(code/2)-2*floor(code/4))}
 vb0 b0 0 {level*(code-2*floor(code/2))}
 .ends trim_drive
+
+* REFERENCE CURRENT
+* A pfet_01v8 mirror (W/L 10/1) sources iref into the pin, as the receiver's
+* own bias block will. The bench sinks the set current from node set.
+.subckt iref_source vddb irefb set
+xmset set set vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmout irefb set vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends iref_source

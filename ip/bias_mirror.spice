@@ -1,32 +1,36 @@
 * bias_mirror
 .subckt bias_mirror iref inp inn vcas vsink vdd vss
 
-* REFERENCE STACK
+* REFERENCE LEG
 * MB is one 24th of M1 in the same 5 um fingers, so 50 uA sets 1.2 mA a side.
-* M2R replicates M2 at the same ratio and its top drives vcas, so M1 runs at
-* the drain voltage of MB and the ratio holds at every supply (R4).
-xmb vbias vbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=6 m=6
-xm2r iref iref vbias vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=3 m=3
+* Its gate sits on the pin and M2R, a replica of M2 at the same ratio, holds
+* its drain at vcas less one Vgs, exactly as M2 holds M1's drain. The pin
+* then sits one Vgs above vss, and the ratio does not follow vdd.
+xmb x iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=6 m=6
+xm2r iref vcas x vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=3 m=3
+
+* CASCODE BIAS
+* A narrow diode fed from vdd sets vcas about 0.35 V above the gate-source
+* voltage of M2R, which keeps MB and M2R both saturated at every corner.
+xrc vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=40
+xmc vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * DECOUPLING
-* The cascode gates take no current, so a series resistor from the top of
-* the stack damps the vcas capacitor against the pin's bond wire and pad.
-xcbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrcas iref vcas vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbias iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * GATE CHOKES
 * 40 kohm each, so the chokes cost under 0.02 in F at the gate node.
-xrbp vbias inp vss sky130_fd_pr__res_high_po w=0.35 l=43
-xrbn vbias inn vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrbp iref inp vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrbn iref inn vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * SINK BIAS
-* The follower sinks mirror MB directly. The choke and capacitor keep the
-* output swing of the sinks off vbias.
-xrsink vbias vsink vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+* The follower sinks are cascoded copies of MB and M2R. The choke and
+* capacitor keep the output swing of the sinks off vbias.
+xrsink iref vsink vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xcsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * WIRE LOADS (estimates)
-cwvbias vbias vss 20f
+cwiref iref vss 20f
 cwvcas vcas vss 20f
 .ends bias_mirror

@@ -17,16 +17,18 @@ xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * CASCODES
-* Half the width of M1 keeps the capacitance on dsp low; the gates sit on vcas,
-* so M1 runs at the drain voltage of the reference diode.
-xm2p dp vcas dsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
-xm2n dn vcas dsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+* Half the width of M1 keeps the capacitance on dsp low. L = 0.25 um cuts
+* the drain-induced shift against M2R, whose drain sits near 0.7 V, so M1
+* holds its mirror ratio within 2% at every corner.
+xm2p dp vcas dsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
+xm2n dn vcas dsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
 
 * LOADS
-* About 140 ohm, set by the noise of the load against a gain near 12 dB, and
-* small enough that the follower sits near 0.8 V.
-xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.2
-xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.2
+* About 175 ohm. The push-pull follower no longer sets the compression, so
+* the load is sized for noise and for gain at the slow, hot, low-resistor
+* crossing, while the follower still rests near 0.6 V at ss_cold.
+xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.8
+xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.8
 
 * WIRE LOADS (estimates)
 cwinp inp vss 20f

@@ -1,19 +1,36 @@
 * sf_buffer
-.subckt sf_buffer dp dn outp outn vsink vdd vss
+.subckt sf_buffer dp dn outp outn vsink vcas vdd vss
 
 * FOLLOWERS
-* 400 um gives about 30 mS at 1.7 mA, so the follower loses near 5 dB into
-* 50 ohm a side and its output rests near 0.8 V.
+* 400 um gives about 30 mS at 1.7 mA, and the output rests near 0.8 V.
 xm3p vdd dp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=80 m=80
 xm3n vdd dn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=80 m=80
 
 * SINKS
-* 170 fingers, 1.7 mA at the drain voltage that the follower sets. Class A compresses near 60% of this, which
-* sets the input P1dB.
-xm4p outp vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=170 m=170
-xm4n outn vsink vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=170 m=170
+* M4 runs at the finger current of MB and M5 at that of M2R, on the
+* reference's own gate voltages, so M4's drain sits at the drain voltage of
+* MB and each sink carries 34 times iref whatever the output level.
+xm4p sp gp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=204 m=204
+xm4n sn gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=204 m=204
+xm5p outp vcas sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=102 m=102
+xm5n outn vcas sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=102 m=102
+
+* CROSS DRIVE
+* Each sink's gate is AC-coupled to the opposite drain, so a sink pulls
+* harder as its own output falls and the pair drives the load push-pull.
+* A class-A sink would compress at its bias current. 0.8 pF against about
+* 1.2 pF of M4 gate passes 40% of the drain swing. The 20 kohm bias
+* resistors put the coupling corner near 4 MHz.
+xccp dn gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccn dp gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrgp vsink gp vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgn vsink gn vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * WIRE LOADS (estimates)
 cwoutp outp vss 30f
 cwoutn outn vss 30f
+cwsp sp vss 10f
+cwsn sn vss 10f
+cwgp gp vss 20f
+cwgn gn vss 20f
 .ends sf_buffer

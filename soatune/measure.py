@@ -213,6 +213,29 @@ def input_p1db_dbm(p_avail_dbm, p_out_dbm):
     return float(p_in[index - 1] + fraction * (p_in[index] - p_in[index - 1]))
 
 
+def ripple_pp(t, v, start, step_limit=None):
+    """Peak-to-peak of what is left of v after a least-squares quadratic
+    over t >= start, which removes the slow settling of the bias and keeps
+    any ringing. With step_limit, a larger time step in the window fails."""
+    time = _real(t, "time", 4).ravel()
+    value = _real(v, "signal", 4).ravel()
+    if time.size != value.size:
+        raise MeasureError(f"{time.size} time points but {value.size} values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time: not strictly increasing")
+    window = time >= start
+    if np.count_nonzero(window) < 16:
+        raise MeasureError(f"only {np.count_nonzero(window)} points after {start:.4g} s")
+    time, value = time[window], value[window]
+    if step_limit is not None and np.max(np.diff(time)) > step_limit * (1 + 1e-6):
+        raise MeasureError(f"time step {np.max(np.diff(time)):.3g} s exceeds {step_limit:.3g} s")
+
+    # Fit on a scaled time axis to keep the normal equations well conditioned.
+    scaled = (time - time[0]) / (time[-1] - time[0])
+    coefficients = np.polyfit(scaled, value, 2)
+    return float(np.ptp(value - np.polyval(coefficients, scaled)))
+
+
 # NGSPICE OUTPUT
 
 def read_wrdata(path, columns=None):

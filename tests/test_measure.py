@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from soatune.measure import (MeasureError, at_db, band_max_db, fundamental, imbalance_db,
+from soatune.measure import (MeasureError, at_db, band_max_db, fundamental, imbalance_db, ripple_pp,
                              input_p1db_dbm, mixed_mode, noise_figure_db, read_wrdata, rollett)
 
 BOLTZMANN = 1.380649e-23
@@ -310,3 +310,37 @@ def test_read_wrdata_faults(tmp_path, text, columns, message):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         read_wrdata(tmp_path / "none.txt", 2)
+
+
+# RIPPLE AFTER SETTLING
+
+def settling(time):
+    return 0.8 - 0.05 * np.exp(-time / 300e-9)
+
+
+def test_ripple_of_ringing_on_a_settling_level():
+    time = np.arange(0, 200e-9, 5e-12) + 1e-6
+    ringing = 1e-3 * np.sin(2 * np.pi * 7e9 * time)
+    assert ripple_pp(time, settling(time) + ringing, 1e-6) == pytest.approx(2e-3, rel=0.02)
+    assert ripple_pp(time, settling(time) + 0.5 * ringing, 1e-6) == pytest.approx(1e-3, rel=0.02)
+    assert ripple_pp(time, settling(time), 1e-6) < 20e-6
+
+
+def test_ripple_window_and_step():
+    time = np.arange(0, 400e-9, 10e-12)
+    value = np.where(time < 200e-9, 5e-3 * np.sin(2 * np.pi * 3e9 * time), 0.7)
+    assert ripple_pp(time, value, 200e-9) < 1e-9
+    assert ripple_pp(time, value, 0) > 5e-3
+    with pytest.raises(MeasureError, match="time step"):
+        ripple_pp(time, value, 0, step_limit=5e-12)
+
+
+@pytest.mark.parametrize("time, value, message", [
+    (np.arange(32), np.zeros(31), "time points"),
+    (np.arange(32)[::-1], np.zeros(32), "increasing"),
+    (np.arange(32), np.r_[np.zeros(31), np.nan], "non-finite"),
+    (np.arange(32), np.zeros(32), "only"),
+])
+def test_ripple_faults(time, value, message):
+    with pytest.raises(MeasureError, match=message):
+        ripple_pp(time, value, 20)
