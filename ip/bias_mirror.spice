@@ -10,8 +10,9 @@ xmb x iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=
 xm2r iref vcas x vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=3 m=3
 
 * CASCODE BIAS
-* A narrow diode fed from vdd sets vcas about 0.35 V above the gate-source
-* voltage of M2R, which keeps MB and M2R both saturated at every corner.
+* A narrow diode fed from vdd through about 41 kohm sets vcas about 0.35 V
+* above the gate-source voltage of M2R, which keeps MB and M2R both
+* saturated at every corner.
 xrc vdd vcas vss sky130_fd_pr__res_high_po w=0.35 l=40
 xmc vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -20,13 +21,13 @@ xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbias iref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * GATE CHOKES
-* 40 kohm each, so the chokes cost under 0.02 in F at the gate node.
+* About 44 kohm each, so the chokes cost under 0.02 in F at the gate node.
 xrbp iref inp vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbn iref inn vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * SINK BIAS
 * The follower sinks are cascoded copies of MB and M2R. The choke and
-* capacitor keep the output swing of the sinks off vbias.
+* capacitor keep the cross drive on the sink gates off the pin.
 xrsink iref vsink vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xcsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -12,15 +12,22 @@ xm3n vdd dn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 p
 * MB and each sink carries 34 times iref whatever the output level.
 xm4p sp gp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=204 m=204
 xm4n sn gn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=204 m=204
-xm5p outp vcas sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=102 m=102
-xm5n outn vcas sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=102 m=102
+xm5p outp cgp sp vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=102 m=102
+xm5n outn cgn sn vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=102 m=102
+
+* CASCODE GATE DAMPING
+* The supply bond wires and the output nodes form a common-mode resonance
+* near 5 to 11 GHz, and vcas is decoupled to the die vss, which bounces with
+* it. About 140 ohm in each cascode gate damps that mode.
+xrcp vcas cgp vss sky130_fd_pr__res_high_po w=5.73 l=1.2
+xrcn vcas cgn vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 
 * CROSS DRIVE
 * Each sink's gate is AC-coupled to the opposite drain, so a sink pulls
 * harder as its own output falls and the pair drives the load push-pull.
 * A class-A sink would compress at its bias current. 0.8 pF against about
-* 1.2 pF of M4 gate passes 40% of the drain swing. The 20 kohm bias
-* resistors put the coupling corner near 4 MHz.
+* 1.2 pF of M4 gate passes 40% of the drain swing. The bias
+* resistors (about 22 kohm) put the coupling corner near 4 MHz.
 xccp dn gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccn dp gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrgp vsink gp vss sky130_fd_pr__res_high_po w=0.35 l=21.5
@@ -33,4 +40,6 @@ cwsp sp vss 10f
 cwsn sn vss 10f
 cwgp gp vss 20f
 cwgn gn vss 20f
+cwcgp cgp vss 5f
+cwcgn cgn vss 5f
 .ends sf_buffer
