@@ -30,8 +30,4 @@ xrbn iref inn vss sky130_fd_pr__res_high_po w=0.35 l=43
 * capacitor keep the cross drive on the sink gates off the pin.
 xrsink iref vsink vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xcsink vsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* WIRE LOADS (estimates)
-cwiref iref vss 20f
-cwvcas vcas vss 20f
 .ends bias_mirror

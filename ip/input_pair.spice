@@ -29,14 +29,4 @@ xm2n dn vcas dsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 p
 * crossing, while the follower still rests near 0.6 V at ss_cold.
 xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.8
 xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.8
-
-* WIRE LOADS (estimates)
-cwinp inp vss 20f
-cwinn inn vss 20f
-cwsrcp srcp vss 20f
-cwsrcn srcn vss 20f
-cwdsp dsp vss 10f
-cwdsn dsn vss 10f
-cwdp dp vss 15f
-cwdn dn vss 15f
 .ends input_pair

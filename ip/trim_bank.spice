@@ -28,8 +28,4 @@ xh1 n1 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 
 xh2 n2 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh3 n3 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xh4 n4 vss source vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* WIRE LOADS (estimates)
-cwgate gate vss 10f
-cwsource source vss 10f
 .ends trim_bank
