@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv run test check clean
+.PHONY: all venv run test check clean layout layout-png
 
 all: check
 
@@ -22,13 +22,27 @@ test: venv
 # SIGN-OFF
 # Each configuration runs whole. A row left open stands in signoff/pending,
 # which is printed either way. The pair bench has no row, so signoff run
-# skips it, and it runs here at tt for M1's gm, Cgs and Cgd.
-check: test
+# skips it, and it runs here at tt for M1's gm, Cgs and Cgd. Those come from
+# device probes, which exist on the schematic only.
+check: test layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	signoff sim signoff/soatune.toml pair --corner tt || status=1; \
+	signoff sim signoff/soatune.toml pair --corner tt --schematic || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# LAYOUT
+# Magic keeps running after an error in the script, so the GDS is removed
+# first and its absence reported.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:
 	rm -rf build

@@ -68,15 +68,24 @@ def source_dtemp(temp_c):
     return SOURCE_KELVIN - 273.15 - temp_c
 
 
+def defined_cells(path):
+    return {line.split()[1].lower() for line in path.read_text(errors="replace").splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 def write_deck(work, name, title, bodies, params=None):
     lines = [f"* {title}",
              f".include {work.header}",
              f".include {work.netlist}"]
+
+    # A drawn level comes extracted in the netlist and replaces its schematic.
+    given = defined_cells(work.netlist)
     for level in UPPER_LEVELS:
         path = ROOT / level
         if not path.is_file():
             raise BenchError(f"{path}: file missing")
-        lines.append(f".include {path}")
+        if path.stem.lower() not in given:
+            lines.append(f".include {path}")
     # The gate coil moves only when a row asks for a detuned board.
     lines.append(f".param lg={os.environ.get('SIGNOFF_LG') or '{lg_nominal}'}")
     for key, value in (params or {}).items():
