@@ -10,7 +10,7 @@
 .param vdd=1.8
 
 * SUPPLY AND REFERENCE
-vdd vddb 0 {vdd}
+vdd vddb 0 dc {vdd} ac 1
 xiref vddb irefb irefset iref_source
 iset irefset 0 50u
 
@@ -25,7 +25,6 @@ rload outp outn 100
 
 .control
 set num_threads=1
-save xboard.inp xboard.srcp xboard.iref v.xboard.vmsp#branch
 op
 
 * M1 OF THE P SIDE
@@ -46,5 +45,24 @@ print m1_cgs_ff
 print m1_cgd_ff
 print m1_id_ma
 print iref_pin_v
+
+* HOLD DEVICES
+* Their share of the output noise at code 16, with four bits off. The
+* supply stands in as the noise input, since only output noise is used.
+noise v(outp,outn) vdd lin 1 433.92meg 433.92meg 1
+let total = onoise_spectrum^2
+let hold = 0*total
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh0.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh1.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh2.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh3.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh4.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh0.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh1.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh2.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh3.msky130_fd_pr__nfet_01v8}^2
+let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh4.msky130_fd_pr__nfet_01v8}^2
+let hold_noise_share_pct = 100*hold/total
+print hold_noise_share_pct
 .endc
 .end

@@ -27,7 +27,7 @@ def bench(work):
     noise_params = dict(params, source_dtemp=f"{rig.source_dtemp(work.temp_c):.4f}")
     deck = rig.write_deck(work, "rf_noise", f"noise figure at {work.corner}", ["rf_noise.cir"], noise_params)
     rig.simulate(work, deck, ["noise_op", "noise_total", "noise_amplifier"])
-    total, hold = rig.read_values(work.folder / "noise_total", 2)
+    total = rig.read_values(work.folder / "noise_total", 1)[0]
     amplifier = rig.read_values(work.folder / "noise_amplifier", 1)[0]
     nf_db = measure.noise_figure_db(total, total - amplifier)
     operating_point = rig.read_values(work.folder / "noise_op", 4)
@@ -37,7 +37,6 @@ def bench(work):
     figure("code", pick.code)
     figure("fmin_mhz", pick.freq_hz / 1e6)
     figure("nf_db", nf_db)
-    figure("hold_noise_share_pct", 100 * hold / total)
     figure("s11_band_db", s11_band_db)
     figure("s21_db", s21_db)
     figure("gain_imbalance_pn_db", imbalance_pn_db)

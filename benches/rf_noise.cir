@@ -24,21 +24,10 @@ set wr_singlescale
 op
 wrdata noise_op v(outp) v(outn) v(xboard.iref) v(vddb)
 
-* TOTAL NOISE AND HOLD DEVICES
+* TOTAL NOISE
 noise v(outp,outn) vsource lin 1 433.92meg 433.92meg 1
 let total = onoise_spectrum^2
-let hold = 0*total
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh0.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh1.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh2.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh3.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankp.xh4.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh0.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh1.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh2.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh3.msky130_fd_pr__nfet_01v8}^2
-let hold = hold + {onoise.m.xboard.xdut.xcore.xbankn.xh4.msky130_fd_pr__nfet_01v8}^2
-wrdata noise_total total hold
+wrdata noise_total total
 
 * AMPLIFIER NOISE ALONE
 setplot const

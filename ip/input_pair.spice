@@ -12,9 +12,10 @@ xm1na dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725
 xm1nb dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
 
 * FIXED GATE-SOURCE CAPACITORS
-* 0.8 pF each, top plate on the gate, bottom plate on the quiet source side
-xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* About 0.73 pF each, top plate on the gate, bottom plate on the quiet
+* source side
+xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * CASCODES
 * Half the width of M1 keeps the capacitance on dsp low. L = 0.25 um cuts
@@ -24,9 +25,13 @@ xm2p dp vcas dsp vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 p
 xm2n dn vcas dsn vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
 
 * LOADS
-* About 175 ohm. The push-pull follower no longer sets the compression, so
-* the load is sized for noise and for gain at the slow, hot, low-resistor
-* crossing, while the follower still rests near 0.6 V at ss_cold.
-xrlp vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=1.8
-xrln vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=1.8
+* About 175 ohm a side. The push-pull follower no longer sets the
+* compression, so the load is sized for noise and for gain at the slow, hot,
+* low-resistor crossing, while the follower still rests near 0.6 V at
+* ss_cold. Two 350 ohm segments in parallel halve the contact head's share
+* of the value, which sets most of the resistor's mismatch.
+xrlpa vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=4.89
+xrlpb vdd dp vss sky130_fd_pr__res_high_po w=5.73 l=4.89
+xrlna vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=4.89
+xrlnb vdd dn vss sky130_fd_pr__res_high_po w=5.73 l=4.89
 .ends input_pair

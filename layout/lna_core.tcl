@@ -15,12 +15,12 @@ set diode_width 0.5         ;# Mc
 set diode_length 1
 set unit_size 5.3
 set bit_units {1 2 4 8 16}  ;# t0 to t4
-set cfix_size 19.85
+set cfix_size 19.0
 set ccas_size 30
 set cbias_size 30
 set csink_size 20
 set load_width 5.73
-set load_length 1.8
+set load_length 4.89
 set choke_width 0.35
 set rc_length 40
 set rb_length 43
@@ -313,15 +313,23 @@ set y_choke [expr {$y_tap_top + 0.75 + $rb_length / 2.0 + 2.05}]
 resistor xrbp sky130_fd_pr__res_high_po_0p35 [expr {-$x_choke}] $y_choke $choke_width $rb_length
 resistor xrbn sky130_fd_pr__res_high_po_0p35 $x_choke $y_choke $choke_width $rb_length
 
-# Loads either side of the iref column, which rises at x = 2
+# Loads and their end dummies as one generator array. The p segments are the
+# inner pair, because a drop from an outer segment to dp would meet the drain
+# plate of an n cascode half.
+set load_order {dummy n p p n dummy}
+set load_count [llength $load_order]
+set load_pitch [expr {$load_width + 0.48}]
+set load_edge [expr {($load_count - 1) * $load_pitch / 2.0 + $load_width / 2.0}]
 set y_dn_top [expr {$y2 + 5.8}]
 set y_load [expr {$y_dn_top + 0.45 + 2.02 + $load_length / 2.0}]
-set x_load [expr {3.05 + $load_width / 2.0}]
-resistor xrlp sky130_fd_pr__res_high_po_5p73 [expr {-$x_load}] $y_load $load_width $load_length
-resistor xrln sky130_fd_pr__res_high_po_5p73 $x_load $y_load $load_width $load_length
+place xrl sky130_fd_pr__res_high_po_5p73 0 $y_load w $load_width l $load_length \
+    nx $load_count guard 0
+for {set i 0} {$i < $load_count} {incr i} {
+    set res(xrl$i) [list [expr {($i - ($load_count - 1) / 2.0) * $load_pitch}] $y_load $load_length]
+}
 
-set x_rc [expr {$x_load + 10.0}]
-set y_rc [expr {$y_load + 1.0 + $rc_length / 2.0 + 2.05}]
+set x_rc [expr {$load_edge + 3.0}]
+set y_rc [expr {$y_load + $load_length / 2.0 + 2.0 + $rc_length / 2.0}]
 resistor xrc sky130_fd_pr__res_high_po_0p35 $x_rc $y_rc $choke_width $rc_length
 
 # Decaps over the row ends. csink sits above the vdd bar, its bottom plate
@@ -498,10 +506,17 @@ foreach side {p n} sign {-1 1} {
         rect m4 [expr {$cx - 1.5}] [expr {$y_unit0 - ($rows - 1) * $row_pitch}] \
             [expr {$cx + 1.5}] $bar_lo
     }
-    lassign $caps(xcfix$side) cx_fix cy_fix
-    rect m4 [expr {$cx_fix - 5.0}] $cy_fix [expr {$cx_fix + 5.0}] $bar_lo
-    rect m4 [expr {min($cx_fix - 5.0, $bank_left)}] $bar_lo \
-        [expr {max($cx_fix + 5.0, $bank_right - 2.0)}] $bar_hi
+
+    # Cfix rises to the bar under the gate trunk. Keep the riser narrower than
+    # 3 um. Wider, it counts as large metal4 and brings the plate's 0.4 um halo
+    # (met4.5a) up to the bar and the trunk.
+    lassign $caps(xcfix$side) cx_fix
+    lassign [mim_top xcfix$side] px1 py1 px2 py2
+    set x_gate [expr {$sign * $x_choke}]
+    set x_riser [expr {min(max($x_gate, $px1 + 0.96), $px2 - 0.96)}]
+    rect m4 [expr {$x_riser - 0.96}] [expr {$py2 - 0.5}] [expr {$x_riser + 0.96}] $bar_lo
+    rect m4 [expr {min($x_gate - 0.96, $x_riser - 0.96, $bank_left)}] $bar_lo \
+        [expr {max($x_gate + 0.96, $x_riser + 0.96, $bank_right - 2.0)}] $bar_hi
 
     # Switches and holds
     set rail_left 1e9
@@ -558,13 +573,11 @@ foreach side {p n} sign {-1 1} {
     }
 
     # Gate trunk down to the top-plate bar
-    set x_gate [expr {$sign * $x_choke}]
     if {$side eq "p"} {
         rect m4 [expr {$x_gate - 0.96}] $bar_lo [expr {$x_gate + 0.96}] [expr {[lindex $inp_end 1] - 0.04}]
     } else {
         rect m4 [expr {$x_gate - 0.96}] $bar_lo [expr {$x_gate + 0.96}] [expr {[lindex $inn_end 1] - 0.04}]
     }
-    rect m4 [expr {min($x_gate - 0.96, $cx_fix - 5.0)}] $bar_lo [expr {max($x_gate + 0.96, $cx_fix + 5.0)}] $bar_hi
 
     # Tap strip under the switches, joined to the one under row 1
     set x_side [expr {$sign * $x_edge}]
@@ -602,27 +615,37 @@ foreach sign {-1 1} {
 }
 
 # BIAS WIRING
-# Loads: bottom heads down to the drain tracks, top heads on the vdd bar
-foreach name {xrlp xrln} track [list $dp_track $dn_track] {
-    set x [lindex $res($name) 0]
-    lassign [head $name bottom] b1 b2
+# Loads: bottom heads down to their drain tracks, top heads on the vdd bar.
+# Each dummy is covered in metal1 from head to head and down to the row 2 tap.
+set head_half [expr {$load_width / 2.0 - 0.02}]
+for {set i 0} {$i < $load_count} {incr i} {
+    set x [lindex $res(xrl$i) 0]
+    set side [lindex $load_order $i]
+    lassign [head xrl$i bottom] b1 b2
+    lassign [head xrl$i top] t1 t2
+    if {$side eq "dummy"} {
+        rect m1 [expr {$x - $head_half}] [expr {$y_tap_row2 - 0.2}] [expr {$x + $head_half}] [expr {$t2 + 0.32}]
+        continue
+    }
+    set track [set d${side}_track]
     via 1 [expr {$x - 2.5}] $b1 [expr {$x + 2.5}] $b2
     rect m2 [expr {$x - 2.56}] [lindex $track 0] [expr {$x + 2.56}] [expr {$b2 + 0.06}]
     track_via $track [expr {$x - 2.56}] [expr {$x + 2.56}]
-    lassign [head $name top] t1 t2
     stack 1 3 [expr {$x - 2.5}] $t1 [expr {$x + 2.5}] $t2
 }
-lassign [head xrlp top] v1 v2
-rect m3 [expr {-$x_load - 2.9}] [expr {$v1 - 0.06}] [expr {$x_rc + 0.4}] [expr {$v2 + 0.06}]
+lassign $res(xrl1) x_left
+lassign [head xrl1 top] v1 v2
+rect m3 [expr {$x_left - 2.9}] [expr {$v1 - 0.06}] [expr {$x_rc + 0.4}] [expr {$v2 + 0.06}]
 lassign [head xrc bottom] b1 b2
 stack 1 3 [expr {$x_rc - 0.2}] [expr {max($b1, $v1)}] [expr {$x_rc + 0.2}] [expr {min($b2, $v2)}]
 
-# iref bus across the top
+# iref bus across the top, fed up the middle of the load array
 set bus_lo [expr {$y_rc + $rc_length / 2.0 + 2.5}]
 set bus_hi [expr {$bus_lo + 1.0}]
 rect m3 [expr {-$x_choke - 0.5}] $bus_lo [expr {$x_choke + 0.5}] $bus_hi
-rect m2 [lindex $iref_column 0] [expr {$strap_lo + 0.02}] [lindex $iref_column 1] $bus_hi
-via 2 1.85 [expr {$bus_lo + 0.15}] 2.15 [expr {$bus_hi - 0.15}]
+rect m2 [lindex $iref_column 0] [expr {$strap_lo + 0.02}] [lindex $iref_column 1] [expr {$y2 + 2.35}]
+rect m2 -0.25 [expr {$y2 + 0.25}] 0.25 $bus_hi
+via 2 -0.15 [expr {$bus_lo + 0.15}] 0.15 [expr {$bus_hi - 0.15}]
 foreach name {xrbp xrbn xrsink} {
     set x [lindex $res($name) 0]
     lassign [head $name top] t1 t2

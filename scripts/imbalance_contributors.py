@@ -22,7 +22,7 @@ SUPPRESSED_MULT = "1e12"
 # CONTRIBUTOR GROUPS
 # A list names instances of the cell, None takes every kit instance in it.
 GROUPS = {
-    "loads": {"input_pair": ["xrlp", "xrln"]},
+    "loads": {"input_pair": ["xrlpa", "xrlpb", "xrlna", "xrlnb"]},
     "m1": {"input_pair": ["xm1pa", "xm1pb", "xm1na", "xm1nb"]},
     "cascodes": {"input_pair": ["xm2p", "xm2n"]},
     "cfix": {"input_pair": ["xcfixp", "xcfixn"]},
@@ -30,6 +30,7 @@ GROUPS = {
     "followers": {"sf_buffer": None},
     "bias": {"bias_mirror": None},
 }
+LEAVES = ["input_pair", "trim_bank", "bias_mirror", "sf_buffer"]
 TOTAL = "all"  # every device keeps its mismatch
 NONE = "none"  # every device loses it
 RUNS = [TOTAL, *GROUPS, NONE]
@@ -80,8 +81,12 @@ def prepare(group):
             lines.append(line)
         (folder / source.name).write_text("\n".join(lines) + "\n")
 
+    # The study runs on the leaf schematics, so the drawn core's own entry
+    # goes and its children take its place.
+    text = re.sub(r"(?ms)^\[\[cell\]\]\n.*?\n\n", "", CONFIG.read_text())
+    text = text.replace('["lna_core", "sf_buffer"]', json.dumps(LEAVES))
     text, count = re.subn(r'(?m)^schematic\s*=.*$', f'schematic = "build/contributors/{group}/ip/{{cell}}.spice"',
-                          CONFIG.read_text())
+                          text)
     if count != 1:
         sys.exit(f"{CONFIG}: expected one schematic line, found {count}")
     config = OUT / f"{group}.toml"
@@ -108,8 +113,9 @@ def run(group, samples, jobs):
                "--samples", str(samples), "-j", str(jobs)]
     print(" ".join(command), flush=True)
 
-    # A run without spread makes signoff refuse the 3 sigma rows and exit
-    # non-zero, so the status is not checked and the run folders are read.
+    # Signoff refuses the 3 sigma rows and exits non-zero when every sample
+    # gives the same figure, as a copy without mismatch can. The status is
+    # therefore not checked, and the run folders are read instead.
     with open(OUT / f"{group}.log", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
 
@@ -141,17 +147,20 @@ def table():
               f"{100 * sigma ** 2 / total_variance:5.1f}%  {same}")
 
     # ADDITION CHECKS
-    # Every copy draws the same random numbers for the same seed, so the
-    # group deviations should also add up sample by sample.
+    # Every copy draws the same random numbers for a seed, so the group
+    # deviations add sample by sample. With 30 samples the cross terms between
+    # groups do not average out, which the variance of the sum shows.
     parts = [results[group]["samples"] for group in GROUPS if group in results]
     if len(parts) == len(GROUPS):
-        summed = sum(statistics.variance(part) for part in parts)
-        print(f"\nsum of group variances {summed:.3e} dB2, total {total_variance:.3e} dB2, "
-              f"ratio {summed / total_variance:.3f}")
         nominal = total["nominal"][FIGURE]
-        residual = [whole - nominal - sum(part[index] - nominal for part in parts)
-                    for index, whole in enumerate(total["samples"])]
-        print(f"sample by sample, total less the sum of groups: rms {statistics.fmean(r * r for r in residual) ** 0.5:.4f} dB")
+        summed = [sum(part[index] - nominal for part in parts) for index in range(len(total["samples"]))]
+        residual = [whole - nominal - part for whole, part in zip(total["samples"], summed)]
+        added = sum(statistics.variance(part) for part in parts)
+        print(f"\nsum of group variances {added:.3e} dB2, total {total_variance:.3e} dB2, "
+              f"ratio {added / total_variance:.3f}")
+        print(f"variance of the summed deviations {statistics.variance(summed):.3e} dB2, "
+              f"ratio {statistics.variance(summed) / total_variance:.3f}")
+        print(f"total less the summed deviations, rms {statistics.fmean(r * r for r in residual) ** 0.5:.4f} dB")
     inputs = {result["inputs"] for result in results.values()}
     if len(inputs) > 1:
         print(f"\nwarning: the runs saw different inputs {sorted(inputs)}, rerun them together")
