@@ -2,9 +2,11 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was sized, by reviewers who had only the requirement and the plan.
-Eleven faults came back and the plan was fixed for each. The table keeps, for each one, the failing case, its severity,
-the fix and the test or run that covers it in this project. Where coverage is still to come, the row says so and names
-the step that brings it.
+Eleven faults came back and the plan was fixed for each (R1 to R11). The first landing was then read as a design and
+its benches were run at conditions that CI did not cover, which gave R12 to R19 and the two detuning and common-mode
+cases (C1, C2). The revised bias and follower went to one more reviewer, who had only the specification and the
+changed plan (R20 to R23). The table keeps, for each fault, the failing case, its severity, the fix and the test or run
+that covers it in this project. Where coverage is still to come, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,26 +23,31 @@ the step that brings it.
      - costs rows silently (s21, rollett)
      - Output ports are AC-coupled through bench DC blocks. The .sp decks carry no separate 100 ohm load.
      - The rf bench prints the output DC level with and without the ports (out_dc_ports_v, out_dc_open_v,
-       out_dc_shift_mv) and exits non-zero beyond 10 mV. At tt, rf.s21_db is 12.28 dB and function.gain_db 12.26 dB, within the 0.5 dB asked (signoff sim of rf and function at tt).
+       out_dc_shift_mv) and exits non-zero beyond 10 mV. At tt, rf.s21_db is 16.44 dB and function.gain_db 16.43 dB on the extracted core, within the 0.5 dB asked
+       (signoff run signoff/soatune.toml).
    * - R2
      - A bank sized for the raw ratio ignores the DC block, the pad, Cgd through the cascode, the off switches and the
        MIM edge term, so code 31 lands above 400 MHz at ff_cold.
      - costs rows (fmin_code31)
-     - The bank is sized from the whole loop for about 500 and 380 MHz at tt (503 and 364 MHz as built).
-     - The fmin_code0 and fmin_code31 rows at every corner and over mismatch (pretrim bench). The crossing ff with res
-       and cap high: not yet, it runs with the other crossings before the corners close (plan step 2).
+     - The bank is sized from the whole loop for about 500 and 380 MHz at tt (498 and 357 MHz on the extracted
+       core).
+     - The fmin_code0 and fmin_code31 rows at every corner and over mismatch (pretrim bench), and the crossings in
+       doc/crossings.rst, among them ff with res and cap high. Code 31 is at most 378.9 MHz (ff_cold, extracted).
    * - R3
      - With no fixed gate-source capacitor M1 must be 3 to 4 mm wide, and its Cgd, doubled by the cascode, lifts NF to
        3.3 to 3.7 dB at tt.
      - blocks the design (nf)
-     - A 0.8 pF cap_mim_m3_1 Cfix from gate to source. M1 is 720 um, sized for gm and noise.
-     - The nf rows, and the pair bench, which prints M1's gm, Cgs and Cgd. At tt one side gives 22.9 mS, 0.48 pF and 0.18 pF (signoff sim of pair at tt).
+     - A cap_mim_m3_1 Cfix from gate to source (0.73 pF as built). M1 is 720 um, sized for gm and noise.
+     - The nf rows, and the pair bench, which prints M1's gm, Cgs and Cgd. At tt one side gives 22.95 mS, 0.49 pF and
+       0.18 pF (signoff sim of pair at tt, on the schematic).
    * - R4
      - A diode MB at Vds near 0.5 V mirrors into M1 near 1 V with the cascode gates on vdd, so the pair runs 25 to 40%
        above its ratio and follows vdd.
      - costs margin, probably the power row
-     - A replica of M2 stacked on MB drives vcas through a damped MIM, so M1 runs at the drain voltage of MB.
-     - The power row, and the power bench printing M1's drain current beside iref times 24. At tt M1 carries 1194 uA against 1200 uA, and the supply draws 10.38 mW (signoff sim of power at tt).
+     - A replica of M2 holds M1 at the drain voltage of MB (first as a diode stack, since R14 with M2R gated by vcas).
+     - The power row, and the power bench printing M1's current from the board's source-coil meter beside iref times
+       24. At tt M1 carries 1198 uA against 1192 uA, and the supply draws 10.53 mW (signoff run signoff/soatune.toml,
+       extracted core).
    * - R5
      - End codes lie 40 MHz or more outside the band, so an error on any edge minimum stops the rf bench at every corner
        and rejects parts that can be trimmed.
@@ -64,7 +71,8 @@ the step that brings it.
      - A 20 kohm hold resistor across each off switch adds about 0.1 to F with four bits off.
      - costs margin (nf)
      - Each floating node is held by a minimum nfet_01v8 that stays off, so no resistor sits across an off switch.
-     - The nf rows, and the rf bench, which prints the hold devices' share of the output noise (hold_noise_share_pct, about 2e-6 % at tt).
+     - The nf rows, and the pair bench, which prints the hold devices' share of the output noise at code 16
+       (hold_noise_share_pct, 2.5e-6 % at tt, on the schematic, since the devices are named there only).
    * - R9
      - The plan named the imbalance figure gain_imbalance_db while the lock reads gain_imbalance_pn_db and
        gain_imbalance_np_db, so both stretch rows would find no figure.
@@ -82,3 +90,102 @@ the step that brings it.
      - costs the CI time aim
      - Each 32-code sweep is one ngspice run with an alterparam loop.
      - .ci/run prints its wall time at the end.
+   * - R12
+     - An instance ``temp=16.85`` on a resistor gives the noise of 317 K in ngspice-45, so every printed noise figure
+       read 0.15 to 0.2 dB low.
+     - misleading figure on every nf row
+     - The source resistors take ``dtemp`` of 16.85 C minus the corner's temperature. Every figure was restated.
+     - tests/test_noise_temperature.py runs ngspice on one 50 ohm resistor at -40 and 85 C and finds 290 K within
+       0.1%.
+   * - R13
+     - S21 was 9.77 dB at ss, 85 C, 1.71 V with res and cap low, a crossing that no locked corner holds.
+     - breaks a row at a crossing
+     - The follower drives push-pull, so the load could grow to about 175 ohm without costing compression
+       (doc/failures.rst). The crossing is the project corner ss_hot_lowres.
+     - Every row runs at ss_hot_lowres in CI. S21 there is 14.31 dB, and 13.60 dB with the gate coil at 40.45 nH
+       (extracted core).
+   * - R14
+     - The iref pin sat at two gate-source voltages, 1.61 V at ss_cold on a 1.71 V supply, so a real pfet source
+       collapsed (32 uA, S21 down 2.7 dB).
+     - erodes margin sharply
+     - MB's gate is the pin and M2R, gated by vcas, holds MB's drain. Every bench feeds iref from a pfet_01v8 mirror
+       on the board (iref_source in board/board.spice).
+     - The project row iref_compliance (at least 0.45 V below vdd) at every corner. The pin sits at 0.76 V at
+       ss_cold, 0.95 V below the supply.
+   * - R15
+     - The follower sinks followed the output level (1.33 mA at ss_cold, 2 mA at ff_cold), which set the input P1dB
+       and 12.48 mW at ff_cold.
+     - erodes margin
+     - Each sink is a cascoded copy of MB and M2R on the reference's gate voltages. The sinks carry 1.69 to 1.72 mA
+       at every corner and crossing, and the cross drive makes the follower push-pull.
+     - The ip1db and ip1db_detuned rows at every corner. The worst input P1dB is -14.0 dBm (ss_cold, gate coil at
+       53.96 nH, extracted core).
+   * - R16
+     - A parabola through S11 in dB misplaces the minimum on coarse sweeps, so about one pick in ten was wrong at
+       5 MHz steps.
+     - costs the production pick
+     - The parabola is fitted to the ratio of reflected to delivered power, which is exactly quadratic in the
+       reactance of a series RLC.
+     - tests/test_trim.py: known-answer series-RLC curves at 1, 5 and 10 MHz and on uneven grids in both orders, and
+       code sets where the nearest code must win whenever the two nearest differ by more than 0.5 MHz.
+   * - R17
+     - An end code whose own minimum lies in the band (code 31 at 434.70 MHz) was refused as out of range.
+     - rejects parts that trim
+     - An end code is picked when its own S11 meets -10 dB over 433.05 to 434.79 MHz. Otherwise the procedure fails
+       and names the code.
+     - tests/test_trim.py: both outcomes at codes 0 and 31, through the full sweep, the bisection and the command
+       line.
+   * - R18
+     - The power and pair benches read M1's current through device probes, which an extracted netlist does not
+       have.
+     - blocks extracted runs
+     - The board carries zero-volt meters on the supply, the iref pin and each source coil, and the benches read
+       those.
+     - The power and rf benches on the drawn core, since signoff/soatune.toml simulates the core's layout.
+   * - R19
+     - The README gave the load as 165 ohm against 140 ohm in the netlist, and the outputs at 0.81 V against 0.834 V
+       printed.
+     - misleading figure
+     - Every figure in the README comes from a named run.
+     - Read against the runs it names.
+   * - C1
+     - No bench detuned the board, so the trim could move the gain or the noise figure past a limit unseen. On the
+       revised design before its load was sized (class-A follower, 140 ohm) the gate coil at 40.45 nH gave S21 9.62 dB
+       and NF 3.57 dB at ss_hot_lowres.
+     - breaks rows unseen
+     - Project rows repeat rf and p1db with the gate coil at 40.45 and 53.96 nH, which move the untrimmed resonance
+       by +30 and -30 MHz (462.8 and 402.6 MHz at code 12, tt).
+     - nf_detuned, s11_band_detuned, s21_detuned and ip1db_detuned at every corner. The worst figures are NF 3.01 dB
+       and S21 13.60 dB (ss_hot_lowres, 40.45 nH, extracted core).
+   * - C2
+     - The common-mode K was only printed and stopped at 3 GHz, so a common-mode oscillation through the vss bond
+       wires would have passed every row. No ringing was found when it was simulated.
+     - would hide a fault
+     - A settling bench ramps the supply with no RF input and every bond wire in place and takes 10 ps steps.
+     - settle_vcas and settle_out_cm (at most 1 mV after a quadratic detrend) at every corner, codes 0 and 31.
+   * - R20
+     - The sink cascodes' gates sit on vcas, decoupled to the bouncing die vss. A hand model of the supply bond wires
+       and output nodes gave a growing common-mode mode at 5 to 11 GHz in most parameter sets.
+     - could block the design (hand model only)
+     - About 140 ohm (res_high_po) in each cascode gate.
+     - The settle rows at every corner. With the resistors the worst residual is 0.076 mV at ss_cold and 0.018 mV at
+       ff_cold on the extracted core, so no growing mode is simulated.
+   * - R21
+     - The gate chokes charge the 100 pF DC blocks with a time constant near 4 us, so the bias needs 30 to 35 us to
+       settle.
+     - misleading figure if an RF transient starts unsettled
+     - Every RF transient starts from the operating point. The power bench averages from 80 us. The settling bench
+       starts the DC blocks at the typical gate bias.
+     - The power bench's settling check (drift under 0.1% after 80 us).
+   * - R22
+     - The AC-coupled sink gates rectify, so the supply current rises under drive (estimated 11.9 to 12.8 mW at tt at
+       -25 dBm).
+     - misleading figure if power were read under drive
+     - The power row is the quiescent power that the specification defines, from a supply ramp with no RF input.
+     - The power row. The supply current under drive is not printed.
+   * - R23
+     - The 0.35 um resistors were labelled about 10% low (chokes 40 kohm against about 44 kohm).
+     - misleading figure
+     - The comments give the kit model's own values at tt.
+     - Read against a one-resistor operating point at tt.
+

@@ -51,3 +51,76 @@ A transient at code 9 showed no compression at the cascode drains (the gain to d
 - Left open: the sink current still follows the follower's output level across corners. If the corners
   need more P1dB margin, the architecture's fallback of cross-coupled AC-coupled sinks gives push-pull
   drive at the same current.
+
+Reference pin out of compliance at ss_cold
+------------------------------------------
+
+The first cut stacked a diode-connected M2R on the diode MB, so the iref pin sat at two gate-source voltages: 1.61 V
+at ss_cold on a 1.71 V supply. Fed from a pfet_01v8 mirror in place of the ideal bench source, the reference fell to
+32 uA and S21 to 11.1 dB.
+
+- Cause: the cascode bias was taken from the top of the reference stack, which put both Vgs drops in the pin's path.
+- Fix: MB's gate is the pin, and M2R (gated by vcas) holds MB's drain one Vgs below vcas, exactly as M2 holds M1's
+  drain. vcas comes from a narrow diode (w=0.5 l=1) fed through about 41 kohm from vdd. The pin now sits at 0.68 V at
+  tt and 0.76 V at ss_cold, and every bench feeds it from a pfet mirror on the board.
+
+Mirror ratio off after the reference change
+-------------------------------------------
+
+With the pin one Vgs above vss, M2R's drain sits near 0.7 V while M2's drain sits near 1.6 V. At L = 0.15 um the
+cascodes' drain-induced barrier lowering then raised M1's drain by 40 to 70 mV above MB's, and M1 carried 1.25 mA at
+tt and 1.33 mA at ff, 4 to 11% over the ratio.
+
+- Cause: a replica at a very different drain voltage is no longer a replica at minimum length.
+- Fix: M2, M2R and the sink cascodes M5 go to L = 0.25 um. M1 now carries 1.195 to 1.22 mA at every corner and
+  crossing, within 2% of 24 x 50 uA.
+
+Gain spread against input P1dB with a class-A follower
+------------------------------------------------------
+
+Once the sinks carried a fixed 1.7 mA, the follower's output 1 dB point sat near -8.5 dBm at every corner, so the input
+P1dB moved exactly with the gain. The gain itself spread over 5.6 dB: 9.6 dB at ss_hot_lowres with the gate coil at
+40.45 nH (slow, hot transistors against low-corner loads, and the trim adding capacitance) and 15.2 dB at ss_cold with
+the coil at 53.96 nH. With 140 ohm loads S21 missed 10 dB at the first, and NF there was 3.57 dB against 3.5 dB. A
+175 ohm load gave S21 11.4 dB and NF 3.20 dB but left the input P1dB at -24.65 dBm at ss_cold (0.35 dB of margin).
+
+- Cause: the gain's spread is set by gm against temperature, the resistor corner (2.3 dB alone) and the trim, and none
+  of them can be removed while the reference current is fixed from outside. With a class-A follower the input P1dB
+  spread is the same 5.6 dB, which leaves about 5.3 dB for both limits with 1 dB of margin on each.
+- Fix: the sinks are cross-driven from the opposite drain through 0.8 pF, so the follower drives the load push-pull.
+  The follower's gain rose by about 2 dB and its compression moved well past the rows (input P1dB -13.9 dBm at
+  ss_cold with the coil at 53.96 nH). The load then went to 175 ohm for noise. The worst figures over every corner and
+  detuned board are now S21 13.6 dB and NF 3.00 dB (ss_hot_lowres, 40.45 nH), at the same 10.5 mW.
+
+Code 0 close to its limit on the drawn core
+-------------------------------------------
+
+The first drawing of the core put code 0's S11 minimum at 474.1 MHz at ss_hot, against 470 MHz, where the schematic
+gave 487.3 MHz. The extraction adds about 57 fF from gate to source a side, most of it metal4 over metal3 counted
+through the MIM area that the kit's model already holds, plus gate-to-drain and gate-to-vss wiring.
+
+- Cause: Cfix was sized on the schematic, with no allowance for the extracted loop capacitance.
+- Fix: Cfix goes from 19.85 um to 19 um (0.80 to 0.73 pF). Code 0 is now at 482.9 MHz at ss_hot and code 31 at
+  378.9 MHz at ff_cold, both on the extracted core.
+
+Transient benches on the drawn core too slow for CI
+---------------------------------------------------
+
+Magic extracts every finger as its own instance, 591 devices in all, and the input P1dB bench took over 8 minutes a
+run on that netlist against about a minute on the schematic.
+
+- Cause: ngspice evaluates each finger separately, and the transient benches take tens of thousands of steps.
+- Fix: scripts/merge_fingers.py joins the fingers of each transistor and the units of each bank back into one
+  instance with mult=N m=N, as the schematic writes them, and CI simulates that copy. AC figures are the same as on
+  Magic's own netlist to the last digit printed (code 0 at 489.02 MHz at tt both ways).
+
+Loads doubled by the finger merge
+---------------------------------
+
+The first merge also joined the two parallel segments of each load into one res_high_po_5p73 with m=2. ngspice
+ignores m on the kit's resistor subcircuits, so each load read 350 ohm. A whole run then gave S21 18.5 to 21.9 dB and NF
+2.0 dB low at ss_hot_lowres, and the planted cross-drive fault was no longer caught.
+
+- Cause: m was assumed to work on every kit subcircuit, and it works only where the subcircuit handles it.
+- Fix: only transistors and MIM capacitors are joined, and tests/test_merge_fingers.py checks on the kit that m
+  multiplies those two and that resistors stay apart.
