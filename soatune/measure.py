@@ -157,17 +157,22 @@ def noise_figure_db(total_out, source_out):
 
 # TRANSIENT AND LARGE SIGNAL
 
-def fundamental(t, v, f_hz, periods):
-    """Amplitude of the Fourier fundamental at f_hz over the last whole
-    periods of a transient."""
-    from scipy.interpolate import CubicSpline
-
+def _waveform(t, v):
     time = _real(t, "time", 4).ravel()
     value = _real(v, "signal", 4).ravel()
     if time.size != value.size:
         raise MeasureError(f"{time.size} time points but {value.size} values")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time: not strictly increasing")
+    return time, value
+
+
+def fundamental(t, v, f_hz, periods):
+    """Amplitude of the Fourier fundamental at f_hz over the last whole
+    periods of a transient."""
+    from scipy.interpolate import CubicSpline
+
+    time, value = _waveform(t, v)
     if not f_hz > 0 or int(periods) != periods or periods < 1:
         raise MeasureError(f"need a positive frequency and whole periods, got {f_hz}, {periods}")
 
@@ -217,12 +222,7 @@ def ripple_pp(t, v, start, step_limit=None):
     """Peak-to-peak of what is left of v after a least-squares quadratic
     over t >= start, which removes the slow settling of the bias and keeps
     any ringing. With step_limit, a larger time step in the window fails."""
-    time = _real(t, "time", 4).ravel()
-    value = _real(v, "signal", 4).ravel()
-    if time.size != value.size:
-        raise MeasureError(f"{time.size} time points but {value.size} values")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time: not strictly increasing")
+    time, value = _waveform(t, v)
     window = time >= start
     if np.count_nonzero(window) < 16:
         raise MeasureError(f"only {np.count_nonzero(window)} points after {start:.4g} s")
