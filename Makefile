@@ -12,7 +12,7 @@ $(PYTHON):
 	build/venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
 
 # TRIM AND MEASURE AT TYPICAL
-run: venv
+run: venv extract
 	signoff sim signoff/soatune.toml rf --corner tt --samples 0
 	signoff sim signoff/soatune.toml function --corner tt --samples 0
 
