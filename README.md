@@ -59,27 +59,27 @@ with each transistor's fingers and each bank's units joined back into one instan
 corner ss_hot_lowres (ss, 85 C, 1.71 V, res and cap low) is the project's own, and the detuned rows run with gate coils
 of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowres | Detuned board, worst | tt, mismatch, worst | Source |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowres | Detuned board, worst | tt, mismatch, worst | Source and run |
 |---|---|---|---|---|---|---|---|---|---|
-| Picked code | | 10 | 7 | 9 | 15 | 13 | 2 to 23 | | extracted core |
-| Noise figure at 433.92 MHz (dB) | at most 3.5 | 2.00 | 2.45 | 1.48 | 1.48 | 2.71 | 3.01 (ss_hot_lowres, 40.45 nH) | 2.04 | extracted core |
-| S11, 433.05 to 434.79 MHz (dB) | at most -10 | -34.9 | -31.2 | -22.4 | -23.5 | -34.2 | -19.8 (ss_cold, 53.96 nH) | -29.3 | extracted core |
-| S21 at 433.92 MHz (dB) | at least 10 | 16.44 | 16.56 | 18.33 | 16.40 | 14.31 | 13.60 (ss_hot_lowres, 40.45 nH) | 16.17 | extracted core |
-| S11 minimum at code 0 (MHz) | at least 470 | 497.6 | 482.9 | 493.8 | 520.0 | 505.5 | | 496.5 | extracted core |
-| S11 minimum at code 31 (MHz) | at most 400 | 357.4 | 340.3 | 343.7 | 378.9 | 373.2 | | 358.4 | extracted core |
-| Input P1dB (dBm) | at least -25 | -9.3 | -11.5 | -13.2 | -7.6 | -8.5 | -14.0 (ss_cold, 53.96 nH) | -9.8 | extracted core |
-| Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 1001 | 950 | 920 | 875 | 778 | | 983 | extracted core |
-| Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.31 | 0.32 | 0.36 | 0.38 | 0.31 | | 0.32 | extracted core |
-| Least common-mode K (own figure) | | 1.91 | 1.69 | 1.60 | 2.11 | 1.84 | | | extracted core |
-| Power (mW) | at most 12, at tt | 10.53 | | | | | | | extracted core |
-| Gain through the board, transient at -40 dBm (dB) | at least 10 | 16.43 | 16.55 | 18.32 | 16.39 | 14.30 | | | extracted core |
-| Supply minus iref pin voltage (V, own row) | at least 0.45 | 1.12 | 1.03 | 0.95 | 1.22 | 1.04 | | | extracted core |
-| Ripple on vcas after a supply ramp (mV, own row) | at most 1 | 0.007 | 0.013 | 0.010 | 0.002 | 0.003 | | | extracted core |
-| Ripple on the output common mode (mV, own row) | at most 1 | 0.044 | 0.070 | 0.076 | 0.018 | 0.016 | | | extracted core |
-| Noise figure at tt, stretch (dB) | at most 2.5 | 2.00 | | | | | | | extracted core |
-| Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core |
-| Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core |
-| Model S11 minimum against the transistors (%) | at most 2 | not built yet | | | | | | | |
+| Picked code | | 10 | 7 | 9 | 15 | 13 | 2 to 23 | | extracted core, signoff run |
+| Noise figure at 433.92 MHz (dB) | at most 3.5 | 2.00 | 2.45 | 1.48 | 1.48 | 2.71 | 3.01 (ss_hot_lowres, 40.45 nH) | 2.04 | extracted core, signoff run |
+| S11, 433.05 to 434.79 MHz (dB) | at most -10 | -34.9 | -31.2 | -22.4 | -23.5 | -34.2 | -19.8 (ss_cold, 53.96 nH) | -29.3 | extracted core, signoff run |
+| S21 at 433.92 MHz (dB) | at least 10 | 16.44 | 16.56 | 18.33 | 16.40 | 14.31 | 13.60 (ss_hot_lowres, 40.45 nH) | 16.17 | extracted core, signoff run |
+| S11 minimum at code 0 (MHz) | at least 470 | 497.6 | 482.9 | 493.8 | 520.0 | 505.5 | | 496.5 | extracted core, signoff run |
+| S11 minimum at code 31 (MHz) | at most 400 | 357.4 | 340.3 | 343.7 | 378.9 | 373.2 | | 358.4 | extracted core, signoff run |
+| Input P1dB (dBm) | at least -25 | -9.3 | -11.5 | -13.2 | -7.6 | -8.5 | -14.0 (ss_cold, 53.96 nH) | -9.8 | extracted core, signoff run |
+| Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 1001 | 950 | 920 | 875 | 778 | | 983 | extracted core, signoff run |
+| Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.31 | 0.32 | 0.36 | 0.38 | 0.31 | | 0.32 | extracted core, signoff run |
+| Least common-mode K (own figure) | | 1.91 | 1.69 | 1.60 | 2.11 | 1.84 | | | extracted core, signoff run |
+| Power (mW) | at most 12, at tt | 10.53 | | | | | | | extracted core, signoff run |
+| Gain through the board, transient at -40 dBm (dB) | at least 10 | 16.43 | 16.55 | 18.32 | 16.39 | 14.30 | | | extracted core, signoff run |
+| Supply minus iref pin voltage (V, own row) | at least 0.45 | 1.12 | 1.03 | 0.95 | 1.22 | 1.04 | | | extracted core, signoff run |
+| Ripple on vcas after a supply ramp (mV, own row) | at most 1 | 0.007 | 0.013 | 0.010 | 0.002 | 0.003 | | | extracted core, signoff run |
+| Ripple on the output common mode (mV, own row) | at most 1 | 0.044 | 0.070 | 0.076 | 0.018 | 0.016 | | | extracted core, signoff run |
+| Noise figure at tt, stretch (dB) | at most 2.5 | 2.00 | | | | | | | extracted core, signoff run |
+| Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
+| Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
+| Model S11 minimum against the transistors (%) | at most 2 | not built yet | | | | | | | model, not built yet |
 
 The mismatch column is the worst of seeds 1 to 10 of the kit's mismatch models, and the imbalance rows use seeds 1 to
 30. At tt, rf gives an S21 of 16.44 dB and function a transient gain of 16.43 dB. The power bench prints M1's current
