@@ -1,7 +1,10 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SAMPLES := 100
+JOBS := 3
+MONTECARLO_BENCHES := rf pretrim p1db stability
 
-.PHONY: all venv run test check clean layout extract layout-png
+.PHONY: all venv run test check clean layout extract layout-png montecarlo touchstone datasheet
 
 all: check
 
@@ -48,7 +51,47 @@ extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	python3 scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
 
+# MISMATCH AT TYPICAL
+# Not part of check. The benches run one after another on JOBS cores each.
+# signoff sim exits 1 when a run fails or a sample misses, and the summary
+# records both, so only a worse status stops the loop.
+montecarlo: venv extract
+	@mkdir -p build/montecarlo
+	@for bench in $(MONTECARLO_BENCHES); do \
+		start=$$(date +%s); \
+		signoff sim signoff/soatune.toml $$bench --corner tt --samples $(SAMPLES) -j $(JOBS) \
+			--out build/montecarlo/$$bench > build/montecarlo/$$bench.txt 2>&1; \
+		status=$$?; \
+		cat build/montecarlo/$$bench.txt; \
+		echo "montecarlo: $$bench took $$(( $$(date +%s) - start )) s, exit status $$status"; \
+		[ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) scripts/montecarlo.py --samples $(SAMPLES) --jobs $(JOBS)
+
+# TOUCHSTONE FILES
+# Not part of check. One run a corner writes Sdd of all 32 codes, which are
+# gathered into build/touchstone/CORNER/codeNN.s2p.
+touchstone: venv extract
+	signoff sim signoff/soatune.toml touchstone --samples 0 -j $(JOBS) --out build/touchstone/runs
+	@for run in build/touchstone/runs/spec/touchstone/*/; do \
+		corner=$$(basename $$run); \
+		rm -rf build/touchstone/$$corner; \
+		mkdir -p build/touchstone/$$corner; \
+		cp $$run/code*.s2p build/touchstone/$$corner/ || exit 1; \
+		count=$$(ls build/touchstone/$$corner/*.s2p | wc -l); \
+		[ $$count -eq 32 ] || { echo "touchstone: $$corner has $$count files, expected 32"; exit 1; }; \
+		echo "touchstone: $$count files in build/touchstone/$$corner"; \
+	done
+
 layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
+
+# DATASHEET PLOTS
+# The model bench at every corner gives the S11 curves, the minima of both
+# model and transistors, and the model's noise against temperature.
+datasheet: venv extract
+	signoff sim signoff/soatune.toml model --samples 0 -j $(JOBS) --out build/datasheet
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet/spec/model
 	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:

@@ -73,7 +73,7 @@ def defined_cells(path):
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
-def write_deck(work, name, title, bodies, params=None):
+def write_deck(work, name, title, bodies, params=None, texts=()):
     lines = [f"* {title}",
              f".include {work.header}",
              f".include {work.netlist}"]
@@ -95,6 +95,8 @@ def write_deck(work, name, title, bodies, params=None):
         if not path.is_file():
             raise BenchError(f"{path}: file missing")
         lines += ["", path.read_text().rstrip()]
+    for text in texts:
+        lines += ["", text.rstrip()]
     lines += ["", ".end", ""]
 
     deck = work.folder / f"{name}.sp"

@@ -5,7 +5,7 @@ The architecture was reviewed before any circuit was sized, by reviewers who had
 Eleven faults came back and the plan was fixed for each (R1 to R11). The first landing was then read as a design and
 its benches were run at conditions that CI did not cover, which gave R12 to R19 and the two detuning and common-mode
 cases (C1, C2). The revised bias and follower went to one more reviewer, who had only the specification and the
-changed plan (R20 to R23). The table keeps, for each fault, the failing case, its severity, the fix and the test or run
+changed plan (R20 to R23). Building the model and the second circuit fault gave R24 and R25. The table keeps, for each fault, the failing case, its severity, the fix and the test or run
 that covers it in this project. Where coverage is still to come, the row says so.
 
 .. list-table::
@@ -84,7 +84,9 @@ that covers it in this project. Where coverage is still to come, the row says so
        2% model row.
      - costs a row (model_fmin)
      - The model carries the board ladder as a scikit-rf network.
-     - Not yet: the model and its bench come in plan step 3. The model_fmin row stands in signoff/pending.
+     - The model_fmin row at every corner. The worst code is off by 0.19% (tt) to 0.30% (ff_cold) against the
+       extracted core (signoff run signoff/soatune.toml). Without the pads the model's code 0 moves up by more than
+       1% (tests/test_model.py holds a pad case).
    * - R11
      - 32 ngspice runs per sweep would add hours of CPU to CI.
      - costs the CI time aim
@@ -188,4 +190,19 @@ that covers it in this project. Where coverage is still to come, the row says so
      - misleading figure
      - The comments give the kit model's own values at tt.
      - Read against a one-resistor operating point at tt.
-
+   * - R24
+     - M1's bulk is vss while its source swings with the source coil, so the drain follows gm vgs - gmb vs with gmb
+       about a quarter of gm. The classic equations without it put the model's gain 0.8 dB above the transistors' at
+       tt, though the input match (which the measured source shunt already holds) was right.
+     - misleading figure (model gain)
+     - The core block separates gmb from the drain's response to gate and source drive, and the model carries it in
+       the gain and in the drain-noise cancellation.
+     - The model bench prints model_gain_db beside s21_db at every corner (within 0.05 dB) and model_nf_db beside
+       nf_db (within 0.12 dB). tests/test_model.py checks gmb in the gain against a hand calculation.
+   * - R25
+     - layout/lna_core.tcl draws the bank and its switches for the weights 1, 2, 4, 8, 16 and the 0.15 um switch
+       length only. Bit 4 with 8 units leaves the switch sources of that bit off srcp, and 1.5 um switches short srcp
+       to the substrate, so a resized bank cannot be drawn without editing the wiring.
+     - costs time on a resize
+     - None yet. A planted bank fault uses Cfix, whose size the script does follow.
+     - LVS in signoff/lna_core.toml, which fails on both cases (run by hand on copies).

@@ -124,3 +124,28 @@ ignores m on the kit's resistor subcircuits, so each load read 350 ohm. A whole 
 - Cause: m was assumed to work on every kit subcircuit, and it works only where the subcircuit handles it.
 - Fix: only transistors and MIM capacitors are joined, and tests/test_merge_fingers.py checks on the kit that m
   multiplies those two and that resistors stay apart.
+
+Model gain high without the body effect
+---------------------------------------
+
+The first model took the drain current as gm vgs, with the load from the drain's response to the gate alone. Its
+gain came to 17.25 dB at tt against the transistors' 16.44 dB, and its NF to 2.15 dB against 2.00 dB, while every S11
+minimum was within 0.3%. The core block showed the drain answering the source pin 1.28 times as strongly as the gate
+(model bench, tt, extracted core).
+
+- Cause: M1's bulk is on vss and its source swings with the source coil, so the body effect adds gmb vs (gmb about
+  5.5 mS against gm of 21.6 mS). The input match was right because the measured source shunt already holds it.
+- Fix: the core block gives gmb from the drain's response to gate and source drive, and the model's gain and
+  drain-noise cancellation carry it. The model's gain is now within 0.05 dB of S21 at every corner.
+
+Bank faults that the layout script cannot draw
+----------------------------------------------
+
+The second circuit fault was first meant to be the bank's MSB built with 8 units, then the switches drawn at 1.5 um.
+Both were applied to schematic and layout alike on a copy, and both failed LVS in `make extract`: with 8 units the
+switch sources of bit 4 were left off srcp, and with 1.5 um switches srcp was shorted to the substrate.
+
+- Cause: layout/lna_core.tcl places the bank's columns and straps for the weights 1, 2, 4, 8, 16 and the 0.15 um
+  switch, so other values break its wiring (R25).
+- Fix: none to the script yet. The planted fault uses Cfix, a 9 um slip for 19 um, which the script follows and
+  which moves the resonance against code just as a bank slip would.

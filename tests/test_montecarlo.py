@@ -1,0 +1,193 @@
+import math
+import statistics
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import montecarlo  # noqa: E402
+from montecarlo import SummaryError, collect, figures, main, read_table  # noqa: E402
+
+CONFIG = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "nf"
+figure = "rf.nf_db"
+max = 3.5
+unit = "dB"
+
+[[spec]]
+name = "nf_mismatch"
+figure = "rf.nf_db"
+max = 3.5
+unit = "dB"
+samples = 10
+
+[[spec]]
+name = "imbalance_pn"
+figure = "rf.gain_imbalance_pn_db"
+max = 0.3
+unit = "dB"
+samples = 30
+statistic = "3sigma"
+stretch = true
+"""
+
+NF = [3.0, 3.2, 3.4, 3.6]
+IMBALANCE = [0.0, 0.1, -0.1, 0.2]
+
+
+# RUN TREE
+
+def write_runs(folder, nf=NF, imbalance=IMBALANCE, broken=(), table=True):
+    runs = folder / "runs"
+    spec = runs / "rf" / "spec"
+    nominal = spec / "rf" / "tt"
+    nominal.mkdir(parents=True)
+    (nominal / "cells.spice").write_text("* The cells of bench rf\n* lna_core, extracted by the project\n")
+    (nominal / "command.log").write_text("code = 10\nnf_db = 3.1\ngain_imbalance_pn_db = 0.01\n")
+
+    for seed, (value, offset) in enumerate(zip(nf, imbalance), start=1):
+        run = spec / "rf" / f"tt_sample_{seed}"
+        run.mkdir()
+        if seed in broken:
+            (run / "command.log").write_text("code = 10\nrf: rf_noise.sp: ngspice exited with status 1\n")
+        else:
+            (run / "command.log").write_text(f"code = 10\nnf_db = {value}\ngain_imbalance_pn_db = {offset}\n")
+
+    if table:
+        lines = ["row,where,value,unit,netlist", "nf,tt,3.1,dB,schematic"]
+        if not broken:
+            lines += [f"nf_mismatch,tt sample {seed},{value},dB,schematic" for seed, value in enumerate(nf, start=1)]
+            mean, sigma = statistics.fmean(imbalance), statistics.stdev(imbalance)
+            where = f'"tt, 3sigma of {len(imbalance)} samples"'
+            lines += [f"imbalance_pn,{where},{mean - 3 * sigma!r},dB,schematic",
+                      f"imbalance_pn,{where},{mean + 3 * sigma!r},dB,schematic"]
+        (spec / "values.csv").write_text("\n".join(lines) + "\n")
+    return runs
+
+
+@pytest.fixture
+def config(tmp_path):
+    path = tmp_path / "soatune.toml"
+    path.write_text(CONFIG)
+    return path
+
+
+def by_name(summaries):
+    return {summary.figure.name: summary for summary in summaries}
+
+
+# STATISTICS
+
+def test_known_table(tmp_path, config):
+    runs = write_runs(tmp_path)
+    summaries = by_name(collect(runs, figures(config, tmp_path), len(NF)))
+
+    nf = summaries["nf_db"]
+    assert nf.count == 4
+    assert nf.mean == pytest.approx(3.3)
+    assert nf.sigma == pytest.approx(math.sqrt(0.2 / 3))
+    assert nf.bound == pytest.approx(3.3 + 3 * math.sqrt(0.2 / 3))
+    assert nf.missed == {4: 3.6}
+    assert nf.status == "1 missed"
+    assert nf.nominal == pytest.approx(3.1)
+
+    imbalance = summaries["gain_imbalance_pn_db"]
+    assert imbalance.bound == pytest.approx(0.05 + 3 * statistics.stdev(IMBALANCE))
+    assert imbalance.status == "missed"
+    assert imbalance.figure.stretch
+
+    code = summaries["code"]
+    assert code.bound is None and code.status == ""
+
+
+def test_lower_limit_takes_mean_less_three_sigma():
+    summary = montecarlo.Summary(montecarlo.Figure("rf", "s21_db", minimum=10.0), values={1: 11.0, 2: 12.0, 3: 13.0})
+    assert summary.bound == pytest.approx(12.0 - 3.0)
+    assert summary.missed == {}
+    assert summary.status == "met"
+
+
+def test_document_lists_misses(tmp_path, config):
+    runs = write_runs(tmp_path)
+    output = tmp_path / "montecarlo.rst"
+    status = main(["--samples", "4", "--config", str(config), "--runs", str(runs), "--output", str(output)])
+    text = output.read_text()
+    assert status == 1
+    assert text.startswith(montecarlo.STAMP)
+    assert "sample 4 (3.6)" in text
+    assert "Every run gave a value for every figure." in text
+
+
+# FAILED RUNS AND BAD FILES
+
+def test_failed_run_is_listed_with_its_reason(tmp_path, config):
+    runs = write_runs(tmp_path, broken=(3,))
+    summaries = by_name(collect(runs, figures(config, tmp_path), len(NF)))
+    nf = summaries["nf_db"]
+    assert nf.count == 3
+    assert nf.failed == {3: "rf: rf_noise.sp: ngspice exited with status 1"}
+    assert nf.status == "no value in 1 of 4 runs"
+    assert summaries["code"].count == 4
+
+    output = tmp_path / "montecarlo.rst"
+    assert main(["--samples", "4", "--config", str(config), "--runs", str(runs), "--output", str(output)]) == 1
+    assert "Bench rf, sample 3, no nf_db, gain_imbalance_pn_db" in output.read_text()
+
+
+def test_missing_run_folder_is_a_failed_run(tmp_path, config):
+    runs = write_runs(tmp_path, broken=(2,))
+    summaries = by_name(collect(runs, figures(config, tmp_path), 5))
+    assert summaries["nf_db"].failed[5] == "no run folder"
+
+
+def test_garbled_figure_is_no_value(tmp_path, config):
+    runs = write_runs(tmp_path, broken=(1,))
+    (runs / "rf" / "spec" / "rf" / "tt_sample_1" / "command.log").write_text("nf_db = 2.x1\n")
+    summaries = by_name(collect(runs, figures(config, tmp_path), len(NF)))
+    assert summaries["nf_db"].failed[1] == "nf_db printed as '2.x1'"
+
+
+def test_missing_values_file_fails(tmp_path, config):
+    runs = write_runs(tmp_path, table=False)
+    output = tmp_path / "montecarlo.rst"
+    with pytest.raises(SummaryError, match="cannot read"):
+        collect(runs, figures(config, tmp_path), len(NF))
+    assert main(["--samples", "4", "--config", str(config), "--runs", str(runs), "--output", str(output)]) == 2
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("text, fault", [
+    ("", "header missing"),
+    ("row;where;value;unit;netlist\n", "header"),
+    ("row,where,value,unit,netlist\nnf,tt,abc,dB,schematic\n", "does not parse"),
+    ("row,where,value,unit,netlist\nnf,tt,3.1\n", "3 fields"),
+])
+def test_garbled_values_file_fails(tmp_path, text, fault):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(SummaryError, match=fault):
+        read_table(path)
+
+
+def test_values_file_must_agree_with_the_runs(tmp_path, config):
+    runs = write_runs(tmp_path)
+    table = runs / "rf" / "spec" / "values.csv"
+    table.write_text(table.read_text().replace("nf_mismatch,tt sample 2,3.2", "nf_mismatch,tt sample 2,3.25"))
+    with pytest.raises(SummaryError, match="differs"):
+        collect(runs, figures(config, tmp_path), len(NF))
+
+
+def test_runs_beyond_the_samples_fail(tmp_path, config):
+    runs = write_runs(tmp_path)
+    with pytest.raises(SummaryError, match="beyond"):
+        collect(runs, figures(config, tmp_path), 3)

@@ -79,7 +79,7 @@ of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 | Noise figure at tt, stretch (dB) | at most 2.5 | 2.00 | | | | | | | extracted core, signoff run |
 | Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
 | Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
-| Model S11 minimum against the transistors (%) | at most 2 | not built yet | | | | | | | model, not built yet |
+| Model S11 minimum against the transistors, worst code (%) | at most 2 | 0.19 | 0.20 | 0.28 | 0.30 | 0.24 | | | model against extracted core, signoff run |
 
 The mismatch column is the worst of seeds 1 to 10 of the kit's mismatch models, and the imbalance rows use seeds 1 to
 30. At tt, rf gives an S21 of 16.44 dB and function a transient gain of 16.43 dB. The power bench prints M1's current
@@ -88,6 +88,35 @@ delivers. The pair bench (`signoff sim signoff/soatune.toml pair --corner tt --s
 schematic) gives M1 a gm of 22.95 mS, a Cgs of 0.49 pF and a Cgd of 0.18 pF a side. The crossings of the
 specification's ranges are in doc/crossings.rst, the review table in doc/design_review.rst and the design failures in
 doc/failures.rst.
+
+Over 100 mismatch seeds at tt (`make montecarlo`, doc/montecarlo.rst) every binding figure held in every sample, with
+a noise figure of 2.01 dB mean and 0.039 dB sigma and S21 of 16.41 dB mean and 0.27 dB sigma.
+
+## Model and datasheet
+
+soatune/model.py gives the S11 minimum against code, the noise figure against temperature and the gain from the
+equations of the source-degenerated stage, with the board as a scikit-rf network. The model bench
+(benches/model.py) takes the parameters from block simulations on the same netlist as the rows, so the core is read
+extracted: the core's gate and source admittances at codes 0, 1, 2, 4, 8 and 16, M1 and its cascode lifted from the
+netlist, and each bank bit and Cfix lifted with the parasitics on their nodes. It then compares the model's minimum
+with the whole amplifier's for all 32 codes. The worst error is 0.30% (ff_cold, code 10), against the
+specification's 2%. The model's NF and gain lie within 0.12 dB and 0.05 dB of the transistors' at every corner. M1's
+body effect (about a quarter of its gm) had to be carried, because the source swings while the bulk sits on vss.
+
+doc/datasheet.rst is the datasheet: pins, operating conditions, every figure with its source and run, the model's
+parameters, the production trim procedure, the area and the application circuit. Its plots are made by
+`make datasheet` (scripts/datasheet_plots.py and scripts/layout_png.py).
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Each sink's cross-drive capacitor on its own side's drain | tests/faults/cross_drive_same_side.patch | spec:s21 (7.87 dB at ss_hot_lowres) |
+| Cfix entered and drawn at 9 um a side, not 19 um, in schematic and layout alike | tests/faults/cfix_dropped_digit.patch | spec:fmin_code31 (411.7 MHz at ff_cold), after the core is drawn and extracted again |
+| M1pb's drain via left out of the layout | tests/faults/m1pb_drain_open.patch | LVS in signoff/lna_core.toml |
+
+The Cfix fault moves the model's resonance against code with the transistors' (code 0 at 592 MHz against 498 MHz at
+tt). The figures are from `signoff run signoff/soatune.toml --only faults`.
 
 ## Layout
 
@@ -108,9 +137,14 @@ run).
 ## Use
 
 ```
-make run      # trims and measures the LNA at typical, and prints the code and its figures
-make check    # the tests, the layout and its extraction, then signoff run on each configuration in signoff/
+make run          # trims and measures the LNA at typical, and prints the code and its figures
+make check        # the tests, the layout and its extraction, then signoff run on each configuration in signoff/
+make datasheet    # the model bench at every corner and the datasheet's plots
+make montecarlo   # the binding rows and the imbalance over 100 seeds at tt, into doc/montecarlo.rst (38 min)
+make touchstone   # Sdd of every code at every corner, 10 MHz to 3 GHz, into build/touchstone/
 ```
+
+make montecarlo and make touchstone are not part of CI.
 
 `bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest) through `make venv`,
 calls `make check` and prints its wall time.
@@ -141,8 +175,8 @@ as the code rises. `--bisect` reaches the same code with at most 6 sweeps.
 | layout/ | the Magic script that draws lna_core |
 | board/ | coils, bond wires, DC blocks, the pfet reference and the board wrapper used by the benches |
 | benches/ | ngspice decks and bench commands |
-| soatune/ | the trim procedure and the measurements |
-| scripts/ | the finger merge of the extraction, the layout picture and the imbalance contributor study |
-| tests/ | tests of the trim procedure, the measurements and the finger merge; tests/cases/ holds inputs generated by tests/cases/make_cases.py; tests/faults/ holds the planted faults |
+| soatune/ | the trim procedure, the measurements and the model |
+| scripts/ | the finger merge of the extraction, the layout picture, the datasheet plots, the Monte Carlo summary and the imbalance contributor study |
+| tests/ | tests of the trim procedure, the measurements, the model, the Monte Carlo summary and the finger merge; tests/cases/ holds inputs generated by tests/cases/make_cases.py; tests/faults/ holds the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design failures, the crossings and the layout picture |
+| doc/ | the datasheet and its plots, the Monte Carlo record, the design review table, the design failures, the crossings and the layout picture |
