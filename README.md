@@ -153,7 +153,11 @@ The project needs the `signoff` command, with ngspice, Magic, netgen, KLayout an
 signoff is the sign-off of this project: it runs the benches of signoff/soatune.toml at every corner and over the
 mismatch samples, checks and extracts the drawn core through signoff/lna_core.toml, and holds each figure to the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the
-verdict is SIGNOFF OPEN.
+verdict is SIGNOFF OPEN. signoff/pending now holds no row and no part.
+
+`signoff run --release`, which allows nothing open, was tried on both configurations at ae220da. signoff/lna_core.toml
+gave SIGNOFF PASS (6 checks passed) and signoff/soatune.toml gave SIGNOFF PASS (lock, all 27 rows and both planted
+circuit faults, in 5 min 27 s). signoff notes that the follower in the soatune decks is still a schematic.
 
 ## Trim procedure
 
