@@ -264,3 +264,35 @@ def test_negative_transconductance_fails():
     data["gm"] = -0.02
     with pytest.raises(model.ModelError):
         model.Core.from_dict(data)
+
+
+def test_series_resistance_of_an_on_bit_is_loop_loss():
+    board = ideal_board()
+    c_total, r_on = 2.0e-12, 4.0
+    bits = [plain_bit(c_on=c_total, r_on=r_on)] + [plain_bit() for _ in range(model.BITS - 1)]
+    core = ideal_core(c_gs=1e-18, c_fix=1e-18, bits=bits)
+    core = replace(core, gm=model.SOURCE_OHM * c_total / board.source_l)
+    f0 = model.series_resonance_hz(board.gate_l + board.source_l, c_total)
+    parts = model.noise_factor_parts(core, board, 1, f0, T0 - 273.15)
+    assert parts["loss"] == pytest.approx(r_on / model.SOURCE_OHM, rel=1e-3)
+    assert model.noise_factor_parts(core, board, 0, f0, T0 - 273.15)["loss"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drain_capacitance_enters_the_load():
+    board = ideal_board()
+    c_total = 2.0e-12
+    core = matched_core(board, c_total, r_load=200.0)
+    f0 = model.series_resonance_hz(board.gate_l + board.source_l, c_total)
+    c_load = 1.0 / (2 * math.pi * f0 * 200.0)  # pole at f0, so the load falls by sqrt(2)
+    drop = model.gain_db(core, board, 0, f0) - model.gain_db(replace(core, c_load=c_load), board, 0, f0)
+    assert drop == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_gate_shunt_noise():
+    board = ideal_board()
+    c_total, conductance = 2.0e-12, 1e-6
+    core = replace(matched_core(board, c_total), gate=model.Branch(c=0.0, g=conductance))
+    f0 = model.series_resonance_hz(board.gate_l + board.source_l, c_total)
+    z_source_side = model.SOURCE_OHM + 2j * math.pi * f0 * board.gate_l
+    expected = conductance * abs(z_source_side) ** 2 / model.SOURCE_OHM
+    assert model.noise_factor_parts(core, board, 0, f0, T0 - 273.15)["gate_shunt"] == pytest.approx(expected, rel=1e-3)
