@@ -88,10 +88,13 @@ layout-png: layout
 
 # DATASHEET PLOTS
 # The model bench at every corner gives the S11 curves, the minima of both
-# model and transistors, and the model's noise against temperature.
+# model and transistors, and the model's noise against temperature. The
+# drift bench gives the transistors' noise at -40, 27 and 85 C with the code
+# picked at 27 C, on the nominal and both detuned boards.
 datasheet: venv extract
-	signoff sim signoff/soatune.toml model --samples 0 -j $(JOBS) --out build/datasheet
-	$(PYTHON) scripts/datasheet_plots.py build/datasheet/spec/model
+	signoff sim signoff/soatune.toml model --samples 0 -j $(JOBS) --out build/datasheet/model
+	signoff sim signoff/soatune.toml drift --samples 0 -j $(JOBS) --at temp=-40,27,85 --out build/datasheet/drift
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet/model/spec/model build/datasheet/drift/spec/drift
 	$(PYTHON_EXE) scripts/layout_png.py
 
 clean:

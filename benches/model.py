@@ -12,7 +12,10 @@ from soatune import model
 FREQ_HZ = trim.TARGET_HZ
 OMEGA = 2 * math.pi * FREQ_HZ
 SINGLE_BITS = [0] + [1 << k for k in range(model.BITS)]
-TEMPS_C = sorted(set(range(-40, 90, 5)) | {27})
+# The noise against temperature: block simulations at each of these, for a
+# part trimmed at the test temperature as in production.
+TEMPS_C = (-40.0, -10.0, 27.0, 55.0, 85.0)
+TEST_TEMP_C = 27.0
 NFET = "sky130_fd_pr__nfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -281,19 +284,9 @@ def parameters(work):
 # TRANSISTORS AT THE PICKED CODE
 
 def transistor_rf(work, code):
-    params = {"code": code}
-    deck = rig.write_deck(work, "rf_sp", f"band S-parameters at {work.corner}", ["ports.cir", "rf_sp.cir"], params)
-    rig.simulate(work, deck, ["rf_op", "rf_sp"])
-    freq_hz, s4 = rig.read_s4(work.folder / "rf_sp")
+    freq_hz, s4 = rig.band_sp(work, code)
     sdd, _ = measure.mixed_mode(s4)
-    s21_db = measure.at_db(freq_hz, sdd[:, 1, 0], FREQ_HZ)
-
-    noise_params = dict(params, source_dtemp=f"{rig.source_dtemp(work.temp_c):.4f}")
-    deck = rig.write_deck(work, "rf_noise", f"noise figure at {work.corner}", ["rf_noise.cir"], noise_params)
-    rig.simulate(work, deck, ["noise_op", "noise_total", "noise_amplifier"])
-    total = rig.read_values(work.folder / "noise_total", 1)[0]
-    amplifier = rig.read_values(work.folder / "noise_amplifier", 1)[0]
-    return s21_db, measure.noise_figure_db(total, total - amplifier)
+    return measure.at_db(freq_hz, sdd[:, 1, 0], FREQ_HZ), rig.noise_figure_db(work, code)
 
 
 # BENCH
@@ -316,7 +309,17 @@ def bench(work):
 
     s21_db, nf_db = transistor_rf(work, pick.code)
     model_gain = float(model.gain_db(stage, board, pick.code, FREQ_HZ))
-    model_nf = {temp: float(model.noise_figure_db(stage, board, pick.code, FREQ_HZ, temp)) for temp in TEMPS_C}
+
+    # Noise against temperature. Each temperature has its own block
+    # simulations; the model picks the code from its own S11 curves at the
+    # test temperature, through the product's trim procedure.
+    stages = {temp: stage if temp == work.temp_c else parameters(rig.at_temperature(work, temp))[1]
+              for temp in TEMPS_C}
+    test_stage = stages[TEST_TEMP_C]
+    model_pick = trim.pick({code: (freq_hz, model.s11(test_stage, board, code, freq_hz))
+                            for code in range(trim.CODES)})
+    model_nf = {temp: float(model.noise_figure_db(stages[temp], board, model_pick.code, FREQ_HZ, temp))
+                for temp in TEMPS_C}
     parts = {name: float(value) for name, value in
              model.noise_factor_parts(stage, board, pick.code, FREQ_HZ, work.temp_c).items()}
 
@@ -332,8 +335,9 @@ def bench(work):
     figure("model_nf_db", model.noise_figure_db(stage, board, pick.code, FREQ_HZ, work.temp_c))
     figure("s21_db", s21_db)
     figure("model_gain_db", model_gain)
-    for temp in (-40, 27, 85):
-        figure(f"model_nf_{'m' if temp < 0 else ''}{abs(temp)}c_db", model_nf[temp])
+    figure("model_code_27c", model_pick.code)
+    for temp in TEMPS_C:
+        figure(f"model_nf_{'m' if temp < 0 else ''}{abs(temp):g}c_db", model_nf[temp])
     figure("m1_id_ma", 1e3 * stage.m1.current)
     figure("m1_gm_ms", 1e3 * stage.m1.gm)
     figure("m1_gds_ms", 1e3 * stage.m1.gds)
@@ -363,6 +367,7 @@ def bench(work):
               "core": stage.to_dict(), "operating_point": op, "code": pick.code,
               "transistor_fmin_hz": transistor_hz, "model_fmin_hz": model_hz,
               "freq_hz": list(freq_hz), "nf_db": nf_db, "s21_db": s21_db, "model_gain_db": model_gain,
+              "model_code_test": model_pick.code, "test_temp_c": TEST_TEMP_C,
               "model_nf_db": model_nf, "model_noise_parts": parts, "s11_db": curves}
     (work.folder / "model_report.json").write_text(json.dumps(report, indent=1, default=float))
 

@@ -37,6 +37,9 @@ class Workspace(NamedTuple):
     netlist: Path
     corner: str
     temp_c: float
+    # A temperature other than the header's, written as a later .temp card,
+    # which ngspice takes over the header's.
+    temp_override: float | None = None
 
 
 # RUN FOLDER
@@ -61,6 +64,13 @@ def workspace():
                      os.environ.get("SIGNOFF_CORNER", "unknown"), temp_c)
 
 
+def at_temperature(work, temp_c):
+    """The same corner at another temperature, in a folder of its own."""
+    folder = work.folder / f"temp{temp_c:g}"
+    folder.mkdir(exist_ok=True)
+    return work._replace(folder=folder, temp_c=float(temp_c), temp_override=float(temp_c))
+
+
 # DECKS
 
 def source_dtemp(temp_c):
@@ -77,6 +87,8 @@ def write_deck(work, name, title, bodies, params=None, texts=()):
     lines = [f"* {title}",
              f".include {work.header}",
              f".include {work.netlist}"]
+    if work.temp_override is not None:
+        lines.append(f".temp {work.temp_override:g}")
 
     # A drawn level comes extracted in the netlist and replaces its schematic.
     given = defined_cells(work.netlist)
@@ -156,6 +168,30 @@ def sweep(work):
         sdd, _ = measure.mixed_mode(s4)
         curves[code] = (freq_hz, sdd[:, 0, 0])
     return trim.pick(curves)
+
+
+# BAND FIGURES AT ONE CODE
+
+def band_sp(work, code):
+    """Frequencies and 4-port S-parameters around the band; the output bias
+    with ports stays in rf_op."""
+    deck = write_deck(work, "rf_sp", f"band S-parameters at {work.corner}", ["ports.cir", "rf_sp.cir"],
+                      {"code": code})
+    simulate(work, deck, ["rf_op", "rf_sp"])
+    return read_s4(work.folder / "rf_sp")
+
+
+def noise_figure_db(work, code):
+    """Differential noise figure at 433.92 MHz, source at 290 K; the operating
+    point without ports stays in noise_op."""
+    # An instance temp on a resistor does not give 290 K in ngspice-45, while
+    # dtemp against the circuit temperature does.
+    params = {"code": code, "source_dtemp": f"{source_dtemp(work.temp_c):.4f}"}
+    deck = write_deck(work, "rf_noise", f"noise figure at {work.corner}", ["rf_noise.cir"], params)
+    simulate(work, deck, ["noise_op", "noise_total", "noise_amplifier"])
+    total = read_values(work.folder / "noise_total", 1)[0]
+    amplifier = read_values(work.folder / "noise_amplifier", 1)[0]
+    return measure.noise_figure_db(total, total - amplifier)
 
 
 # LARGE SIGNAL AT THE PICKED CODE

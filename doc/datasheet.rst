@@ -14,6 +14,9 @@ schematic with estimated wire loads. Every figure below names the run that made 
   procedure picked in the same run. The mismatch column is the worst of seeds 1 to 10 (30 for the imbalance).
 - Monte Carlo: ``make montecarlo``, 100 seeds at tt (doc/montecarlo.rst).
 - Model: ``make datasheet``, which runs the model bench at every corner (``signoff sim signoff/soatune.toml model``).
+- Trimmed at 27 C: ``make datasheet``, which also runs the drift bench at every corner at -40, 27 and 85 C on the
+  nominal and both detuned boards (``signoff sim signoff/soatune.toml drift --at temp=-40,27,85``). The CI run holds
+  the -40 and 85 C runs in the rows nf, s11_band and s21_trimmed_at_27c (and _detuned), and gives the same figures.
 - Core alone: ``signoff run signoff/lna_core.toml``.
 
 Block diagram
@@ -107,6 +110,34 @@ Over 100 seeds at tt (``make montecarlo``) every binding figure held in every sa
 0.5 MHz, P1dB -9.3 and 0.3 dBm, K at least 977, delta at most 0.33. The imbalance is 0.127 dB (p minus n) and 0.140 dB
 (n minus p) at mean + 3 sigma.
 
+Over temperature after a trim at 27 C
+--------------------------------------
+
+The rows above trim each corner at its own temperature. In production the part is trimmed once, at 27 C (Trim
+procedure below), and then runs from -40 to 85 C with that code. The drift bench picks the code at 27 C with the
+corner's process, supply, res/cap and board, and runs the amplifier at -40 and 85 C with it. The resonance then lies
+4.4 to 6.2 MHz higher at -40 C and 2.5 to 3.1 MHz lower at 85 C, about one code step (4 to 5 MHz), and every band
+figure stays within its limit. ss_hot and ss_cold share process, supply and res/cap, so they give the same part here.
+
+=============================  ============  =====  =============  ============  =============  =======================
+Corner (process and supply)    Code at 27 C  Temp   Code there     NF (dB)       S11 band (dB)  S21 (dB)
+=============================  ============  =====  =============  ============  =============  =======================
+tt                             10            -40    11             1.42          -22.0          17.55
+tt                             10            85     10             2.54          -27.8          15.46
+ss_hot, ss_cold                8             -40    9              1.43          -22.0          18.47
+ss_hot, ss_cold                8             85     7              2.53          -26.8          16.39
+ff_cold                        14            -40    15             1.45          -22.3          16.50
+ff_cold                        14            85     13             2.68          -24.6          14.14
+ss_hot_lowres                  14            -40    15             1.57          -20.7          16.20
+ss_hot_lowres                  14            85     13             2.77          -29.9          14.19
+Detuned boards, worst                        both                  3.07          -18.6          13.44
+Limit                                                              at most 3.5   at most -10    at least 10
+=============================  ============  =====  =============  ============  =============  =======================
+
+"Code there" is the code that a trim at the run's own temperature would pick. On the detuned boards the worst NF is at
+ss_hot_lowres with 40.45 nH at 85 C, the worst S11 at ss_hot_lowres with 53.96 nH at -40 C and the worst S21 at
+ff_cold with 40.45 nH at 85 C.
+
 Model
 -----
 
@@ -146,10 +177,26 @@ Drain load (ohm)                       189       228       210       154       1
 Follower gain (dB)                     -2.43     -2.71     -1.79     -1.94     -3.05
 =====================================  ========  ========  ========  ========  =============
 
-The model's noise figure holds the corner's parameters and scales every noise source but the 290 K source with
-temperature, so its curve shows the thermal part alone. It counts the loop's series loss, M1's drain noise less the
-part cancelled through the source coil, the gate shunt and the drain load, and it leaves out the cascode and the
-follower, which the transistors' figure holds.
+The model's noise figure counts the loop's series loss, M1's drain noise less the part cancelled through the source
+coil, the gate shunt and the drain load, and it leaves out the cascode and the follower, which the transistors' figure
+holds. Against temperature, the model bench runs its three block simulations again at -40, -10, 27, 55 and 85 C with
+the corner's process and supply, picks the code at 27 C from the model's own S11 curves through the product's trim
+procedure, and gives the noise figure of that code at each temperature from that temperature's parameters. It lies
+from 0.05 dB below to 0.15 dB above the transistors' trimmed at 27 C, at -40, 27 and 85 C and every corner. At tt the model picks
+code 11 where the transistors pick code 10: code 10's minimum lies 1.6 MHz above 433.92 MHz and the model's 0.8 MHz
+higher still, so the two codes lie nearly as close.
+
+=====================================  ========  ========  ========  ========  =============
+NF of a part trimmed at 27 C (dB)      tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres
+=====================================  ========  ========  ========  ========  =============
+Model code at 27 C                     11        8         8         14        14
+Model at -40 C                         1.57      1.55      1.55      1.55      1.62
+Transistors at -40 C                   1.42      1.43      1.43      1.45      1.57
+Model at 27 C                          2.14      2.11      2.11      2.15      2.20
+Transistors at 27 C                    2.00      2.00      2.00      2.07      2.19
+Model at 85 C                          2.65      2.61      2.61      2.71      2.72
+Transistors at 85 C                    2.54      2.53      2.53      2.68      2.77
+=====================================  ========  ========  ========  ========  =============
 
 .. image:: datasheet_fmin.png
 
@@ -158,7 +205,8 @@ follower, which the transistors' figure holds.
 Trim procedure
 --------------
 
-The part is trimmed once, on the production board, at the test temperature:
+The part is trimmed once, on the production board, at a test temperature of 27 C (the section Over temperature after
+a trim at 27 C gives the figures that follow from -40 to 85 C):
 
 1. Sweep the differential S11 of every code (32 sweeps), or of the codes that bisection asks for (at most 6), from
    300 to 600 MHz with 1 MHz steps, and save each as a one-port Touchstone file whose name ends in the code

@@ -5,7 +5,7 @@ The architecture was reviewed before any circuit was sized, by reviewers who had
 Eleven faults came back and the plan was fixed for each (R1 to R11). The first landing was then read as a design and
 its benches were run at conditions that CI did not cover, which gave R12 to R19 and the two detuning and common-mode
 cases (C1, C2). The revised bias and follower went to one more reviewer, who had only the specification and the
-changed plan (R20 to R23). Building the model and the second circuit fault gave R24 and R25. The table keeps, for each fault, the failing case, its severity, the fix and the test or run
+changed plan (R20 to R23). Building the model and the second circuit fault gave R24 and R25, and writing the datasheet's trim procedure gave R26. The table keeps, for each fault, the failing case, its severity, the fix and the test or run
 that covers it in this project. Where coverage is still to come, the row says so.
 
 .. list-table::
@@ -206,3 +206,12 @@ that covers it in this project. Where coverage is still to come, the row says so
      - costs time on a resize
      - None yet. A planted bank fault uses Cfix, whose size the script does follow.
      - LVS in signoff/lna_core.toml, which fails on both cases (run by hand on copies).
+   * - R26
+     - The datasheet trims each part once, at the test temperature, but every row picked its code at the corner's own
+       temperature. A part trimmed at 27 C and run at -40 C sees its resonance 4.4 to 6.2 MHz higher (about a code
+       step), and at 85 C 2.5 to 3.1 MHz lower, which no row held.
+     - costs rows silently (nf, s11_band, s21 over temperature)
+     - The drift bench picks the code at 27 C with the run's process, supply, res/cap and board, then runs the
+       amplifier at -40 and 85 C with that code.
+     - Rows nf, s11_band and s21_trimmed_at_27c, on the nominal board and (_detuned) on both detuned boards, at every
+       corner at -40 and 85 C, in signoff/soatune.toml.

@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_lowres"]
 BAND_HZ = (433.05e6, 434.79e6)
+DRIFT_TEMPS_C = [-40.0, 27.0, 85.0]
+TEST_TEMP_C = 27.0
 STYLE = {"figure.figsize": (6.4, 4.0), "figure.dpi": 90, "font.size": 9, "axes.grid": True, "grid.alpha": 0.3}
 
 
@@ -20,7 +22,8 @@ def load(runs, corner):
     if not path.is_file():
         sys.exit(f"datasheet_plots: {path} missing, run the model bench at every corner first")
     report = json.loads(path.read_text())
-    for key in ("freq_hz", "s11_db", "transistor_fmin_hz", "model_fmin_hz", "model_nf_db", "nf_db", "temp_c"):
+    for key in ("freq_hz", "s11_db", "transistor_fmin_hz", "model_fmin_hz", "model_nf_db", "model_code_test", "nf_db",
+                "temp_c"):
         if key not in report:
             sys.exit(f"datasheet_plots: {path} has no {key}")
     return report
@@ -73,26 +76,47 @@ def minimum_against_code(reports):
            "S11 minimum against code: extracted core (dots) and model (lines)", "datasheet_fmin.png")
 
 
-def noise_against_temperature(reports):
+def load_drift(runs):
+    """Nominal-board runs of the drift bench, by corner and temperature."""
+    found = {}
+    for path in sorted(runs.glob("*/drift_report.json")):
+        report = json.loads(path.read_text())
+        for key in ("corner", "temp_c", "lg", "code", "nf_db"):
+            if key not in report:
+                sys.exit(f"datasheet_plots: {path} has no {key}")
+        if report["lg"] == "nominal":
+            found.setdefault(report["corner"], {})[float(report["temp_c"])] = report
+    for corner in CORNERS:
+        temps = sorted(found.get(corner, {}))
+        if temps != DRIFT_TEMPS_C:
+            sys.exit(f"datasheet_plots: drift runs of {corner} at {temps} C, expected {DRIFT_TEMPS_C}")
+    return found
+
+
+def noise_against_temperature(reports, drift):
     figure, axes = plt.subplots()
     for corner, report in reports.items():
-        temps = sorted(float(t) for t in report["model_nf_db"])
-        values = [report["model_nf_db"][str(int(t))] for t in temps]
-        line, = axes.plot(temps, values, linewidth=0.9, label=f"{corner} (code {report['code']})")
-        axes.plot([report["temp_c"]], [report["nf_db"]], marker="o", color=line.get_color())
+        temps = sorted(report["model_nf_db"], key=float)
+        line, = axes.plot([float(t) for t in temps], [report["model_nf_db"][t] for t in temps], linewidth=0.9,
+                          label=f"{corner}: model code {report['model_code_test']}, "
+                                f"transistors code {drift[corner][TEST_TEMP_C]['code']}")
+        axes.plot(DRIFT_TEMPS_C, [drift[corner][t]["nf_db"] for t in DRIFT_TEMPS_C], marker="x", markersize=6,
+                  linewidth=0, color=line.get_color())
     axes.axhline(3.5, color="black", linewidth=0.6, linestyle="--")
     finish(figure, axes, "Temperature (C)", "Noise figure at 433.92 MHz (dB)",
-           "NF: model with each corner's parameters (lines), extracted core (dots)", "datasheet_nf.png")
+           "NF of a part trimmed at 27 C, each corner's process and supply:\n"
+           "model (lines) and extracted core (crosses)", "datasheet_nf.png")
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: datasheet_plots.py RUNS (the model bench's folder of corners)")
+    if len(sys.argv) != 3:
+        sys.exit("usage: datasheet_plots.py MODEL_RUNS DRIFT_RUNS (the model and drift benches' folders of runs)")
     plt.rcParams.update(STYLE)
     reports = {corner: load(Path(sys.argv[1]), corner) for corner in CORNERS}
+    drift = load_drift(Path(sys.argv[2]))
     s11_every_code(reports["tt"])
     minimum_against_code(reports)
-    noise_against_temperature(reports)
+    noise_against_temperature(reports, drift)
     for name in ("datasheet_s11.png", "datasheet_fmin.png", "datasheet_nf.png"):
         print(f"wrote doc/{name}")
 

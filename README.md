@@ -80,6 +80,14 @@ of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 | Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
 | Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
 | Model S11 minimum against the transistors, worst code (%) | at most 2 | 0.19 | 0.20 | 0.28 | 0.30 | 0.24 | | | model against extracted core, signoff run |
+| Noise figure, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at most 3.5 | 2.54 | 2.53 | 2.53 | 2.68 | 2.77 | 3.07 (ss_hot_lowres, 40.45 nH, 85 C) | | extracted core, make datasheet |
+| S11 band, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at most -10 | -22.0 | -22.0 | -22.0 | -22.3 | -20.7 | -18.6 (ss_hot_lowres, 53.96 nH, -40 C) | | extracted core, make datasheet |
+| S21, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at least 10 | 15.46 | 16.39 | 16.39 | 14.14 | 14.19 | 13.44 (ff_cold, 40.45 nH, 85 C) | | extracted core, make datasheet |
+
+The rows trimmed at 27 C run each corner's process, supply and res/cap at -40 and 85 C with the code that the trim
+procedure picked at 27 C, as production trims the part once (benches/drift.py, R26 in doc/design_review.rst); the
+columns are therefore process and supply, not temperature, and ss_hot and ss_cold give the same part. signoff run
+holds these rows, and `make datasheet` gave the figures, with 27 C as well (doc/datasheet.rst).
 
 The mismatch column is the worst of seeds 1 to 10 of the kit's mismatch models, and the imbalance rows use seeds 1 to
 30. At tt, rf gives an S21 of 16.44 dB and function a transient gain of 16.43 dB. The power bench prints M1's current
@@ -100,7 +108,9 @@ equations of the source-degenerated stage, with the board as a scikit-rf network
 extracted: the core's gate and source admittances at codes 0, 1, 2, 4, 8 and 16, M1 and its cascode lifted from the
 netlist, and each bank bit and Cfix lifted with the parasitics on their nodes. It then compares the model's minimum
 with the whole amplifier's for all 32 codes. The worst error is 0.30% (ff_cold, code 10), against the
-specification's 2%. The model's NF and gain lie within 0.12 dB and 0.05 dB of the transistors' at every corner. M1's
+specification's 2%. The model's NF and gain lie within 0.12 dB and 0.05 dB of the transistors' at every corner. For
+the NF against temperature the bench runs its block simulations again at -40, -10, 27, 55 and 85 C and picks the
+code at 27 C from the model's own S11 curves; the result lies within 0.15 dB of the transistors trimmed at 27 C. M1's
 body effect (about a quarter of its gm) had to be carried, because the source swings while the bulk sits on vss.
 
 doc/datasheet.rst is the datasheet: pins, operating conditions, every figure with its source and run, the model's
@@ -139,7 +149,7 @@ run).
 ```
 make run          # trims and measures the LNA at typical, and prints the code and its figures
 make check        # the tests, the layout and its extraction, then signoff run on each configuration in signoff/
-make datasheet    # the model bench at every corner and the datasheet's plots
+make datasheet    # the model and drift benches at every corner and the datasheet's plots (4 min)
 make montecarlo   # the binding rows and the imbalance over 100 seeds at tt, into doc/montecarlo.rst (38 min)
 make touchstone   # Sdd of every code at every corner, 10 MHz to 3 GHz, into build/touchstone/
 ```
