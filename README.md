@@ -165,9 +165,9 @@ mismatch samples, checks and extracts the drawn core through signoff/lna_core.to
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the
 verdict is SIGNOFF OPEN. signoff/pending now holds no row and no part.
 
-`signoff run --release`, which allows nothing open, was tried on both configurations at ae220da. signoff/lna_core.toml
-gave SIGNOFF PASS (6 checks passed) and signoff/soatune.toml gave SIGNOFF PASS (lock, all 27 rows and both planted
-circuit faults, in 5 min 27 s). signoff notes that the follower in the soatune decks is still a schematic.
+`signoff run --release`, which allows nothing open, was tried on both configurations at cf0926f. signoff/lna_core.toml
+gave SIGNOFF PASS (6 checks passed) and signoff/soatune.toml gave SIGNOFF PASS (lock, all 33 rows and both planted
+circuit faults; the spec check took 6 min). signoff notes that the follower in the soatune decks is still a schematic.
 
 ## Trim procedure
 
