@@ -13,7 +13,6 @@ import os
 import rig
 from rig import figure, measure, trim
 
-BAND_HZ = (433.05e6, 434.79e6)
 TEST_TEMP_C = 27.0
 
 
@@ -34,7 +33,7 @@ def bench(work):
         "fmin_mhz": at_corner.minima[code].freq_hz / 1e6,
         "fmin_shift_mhz": (at_corner.minima[code].freq_hz - at_test.minima[code].freq_hz) / 1e6,
         "nf_db": nf_db,
-        "s11_band_db": measure.band_max_db(freq_hz, sdd[:, 0, 0], *BAND_HZ),
+        "s11_band_db": measure.band_max_db(freq_hz, sdd[:, 0, 0], *trim.BAND_HZ),
         "s21_db": measure.at_db(freq_hz, sdd[:, 1, 0], trim.TARGET_HZ),
     }
     for name, value in figures.items():

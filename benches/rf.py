@@ -3,7 +3,6 @@ import numpy as np
 import rig
 from rig import BenchError, figure, measure, trim
 
-BAND_HZ = (433.05e6, 434.79e6)
 DC_SHIFT_LIMIT_V = 10e-3
 
 
@@ -13,7 +12,7 @@ def bench(work):
     # S-PARAMETERS AND NOISE AT THE PICKED CODE
     freq_hz, s4 = rig.band_sp(work, pick.code)
     sdd, _ = measure.mixed_mode(s4)
-    s11_band_db = measure.band_max_db(freq_hz, sdd[:, 0, 0], *BAND_HZ)
+    s11_band_db = measure.band_max_db(freq_hz, sdd[:, 0, 0], *trim.BAND_HZ)
     s21_db = measure.at_db(freq_hz, sdd[:, 1, 0], trim.TARGET_HZ)
     imbalance_pn_db, imbalance_np_db = measure.imbalance_db(s4, freq_hz, trim.TARGET_HZ)
     out_ports_v = rig.read_values(work.folder / "rf_op", 2)
