@@ -12,7 +12,7 @@ rt1 b1 t1 1k
 rt0 b0 t0 1k
 
 * AMPLIFIER
-xdut inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref vdd 0 lna
+xdut inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref vdd vdd 0 lna
 lreturnp srcp msp 1
 lreturnn srcn msn 1
 vmsp msp 0 0

@@ -20,7 +20,7 @@ iset irefset 0 pwl(0 0 1u 50u)
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 
 * BOARD AND TERMINATIONS
-xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lna_board
+xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb vddb lna_board
 rsp rfp 0 50
 rsn rfn 0 50
 rload outp outn 100

@@ -5,7 +5,7 @@ iset irefset 0 50u
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 
 * AMPLIFIER ON THE BOARD
-xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lna_board lg={lg}
+xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb vddb lna_board lg={lg}
 
 * SOURCE AND LOAD
 * The source resistors are held at 290 K. The load is noiseless so that the

@@ -18,7 +18,7 @@ iset irefset 0 pwl(0 0 5n 0 25n 50u)
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 
 * BOARD, NO RF INPUT
-xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lna_board lg={lg}
+xboard rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb vddb lna_board lg={lg}
 rsp rfp 0 50
 rsn rfn 0 50
 rload outp outn 100

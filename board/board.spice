@@ -26,7 +26,7 @@ lesl mid2 b 0.4n
 * rfp and rfn face the DC blocks. The trim lines are driven through 1 kohm and
 * vss leaves the die on two bond wires. Board ground is node 0.
 .param lg_nominal=46.5n
-.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb lg={lg_nominal} ls=6.2n
+.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb en lg={lg_nominal} ls=6.2n
 xdcp rfp gcp dcblock
 xdcn rfn gcn dcblock
 xlgp gcp gbp coil inductance={lg}
@@ -60,7 +60,7 @@ xbt2 t2 t2b vss bond
 xbt1 t1 t1b vss bond
 xbt0 t0 t0b vss bond
 
-xdut inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref vdd vss lna
+xdut inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref en vdd vss lna
 .ends lna_board
 
 * TRIM LINES

@@ -1,10 +1,28 @@
 * sf_buffer
-.subckt sf_buffer dp dn outp outn vsink vcas vdd vss
+.subckt sf_buffer dp dn outp outn vsink vcas en vdd vss
 
 * FOLLOWERS
 * 400 um gives about 30 mS at 1.7 mA, and the output rests near 0.8 V.
-xm3p vdd dp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=80 m=80
-xm3n vdd dn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=80 m=80
+xm3p hp dp outp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=80 m=80
+xm3n hn dn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=80 m=80
+
+* HEADERS
+* With en low dp and dn rest at vdd through the loads, so M3 is fully on and
+* only a cut drain keeps it from fighting the pull-downs. 200 um drops about
+* 25 mV at 1.7 mA and stays under 0.3 V at the peak current near P1dB.
+xm6p hp enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=40 m=40
+xm6n hn enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=40 m=40
+
+* PULL-DOWNS
+* Minimum devices hold the outputs at vss with en low. Off, each adds about
+* 1 fF to its output.
+xm7p outp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7n outn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ENABLE INVERTER
+* Sized to switch the two header gates (about 0.8 pF) in a few ns.
+xm8 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SINKS
 * M4 runs at the finger current of MB and M5 at that of M2R, on the
