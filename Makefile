@@ -8,11 +8,20 @@ MONTECARLO_BENCHES := rf pretrim p1db stability
 
 all: check
 
-venv: $(PYTHON)
+venv: $(PYTHON) build/venv/bin/soatune-trim
 
 $(PYTHON):
 	python3 -m venv build/venv
-	build/venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest
+	build/venv/bin/pip install --quiet --disable-pip-version-check numpy scipy scikit-rf matplotlib pytest "setuptools>=70.1"
+
+# The trim procedure installs as the command soatune-trim, built by the
+# venv's setuptools (70.1 and later build wheels without the wheel package).
+build/venv/bin/soatune-trim: pyproject.toml | $(PYTHON)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-build-isolation --no-deps -e .
+
+# KLayout's Python draws the layout pictures. A clean environment may not
+# set PYTHON_EXE, so python3 is tried as well.
+KLAYOUT_PYTHON = $(firstword $(foreach candidate,$(PYTHON_EXE) python3,$(shell $(candidate) -c "import klayout.db, klayout.lay" >/dev/null 2>&1 && echo $(candidate))))
 
 # TRIM AND MEASURE AT TYPICAL
 run: venv extract
@@ -84,7 +93,8 @@ touchstone: venv extract
 	done
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: no Python with the klayout module (tried PYTHON_EXE and python3); set PYTHON_EXE to KLayout's Python" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/layout_png.py
 
 # DATASHEET PLOTS
 # The model bench at every corner gives the S11 curves, the minima of both
@@ -95,7 +105,7 @@ datasheet: venv extract
 	signoff sim signoff/soatune.toml model --samples 0 -j $(JOBS) --out build/datasheet/model
 	signoff sim signoff/soatune.toml drift --samples 0 -j $(JOBS) --at temp=-40,27,85 --out build/datasheet/drift
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet/model/spec/model build/datasheet/drift/spec/drift
-	$(PYTHON_EXE) scripts/layout_png.py
+	$(MAKE) layout-png
 
 clean:
 	rm -rf build

@@ -208,11 +208,11 @@ Trim procedure
 The part is trimmed once, on the production board, at a test temperature of 27 C (the section Over temperature after
 a trim at 27 C gives the figures that follow from -40 to 85 C):
 
-1. Sweep the differential S11 of every code (32 sweeps), or of the codes that bisection asks for (at most 6), from
-   300 to 600 MHz with 1 MHz steps, and save each as a one-port Touchstone file whose name ends in the code
-   (``code07.s1p``).
-2. Run ``python -m soatune.trim FILE...`` on the 32 files, or ``python -m soatune.trim --bisect FILE...`` on the
-   files that bisection needs. The procedure prints the code and exits 0.
+1. Sweep the differential S11 of every code (32 sweeps), or of the codes that bisection asks for (at most 14), from
+   300 to 600 MHz with 1 MHz steps, and save each as a one-port Touchstone file (``code07.s1p``) or a two-port file
+   of Sdd (``code07.s2p``) whose name ends in the code.
+2. Run ``soatune-trim FILE...`` on the 32 files, or ``soatune-trim --bisect FILE...`` on the files that bisection
+   needs. The procedure prints the code and exits 0.
 3. Write the code to the trim pins (t4 is the MSB).
 
 Each curve's minimum comes from a parabola through the lowest sample and its two neighbours in the ratio of
@@ -221,7 +221,17 @@ lie well outside the band, so a minimum at a sweep edge is a one-sided result. W
 code, that code is taken if its own S11 meets -10 dB from 433.05 to 434.79 MHz. The procedure exits 1 with one line
 naming the file or code for a missing, empty, truncated, garbled, non-finite or duplicated sweep, for a picked code
 or neighbour whose minimum is edge-limited, for minima that do not fall as the code rises (a bad code mapping or a
-broken bank), and for an end code that misses the band. Such a part fails test.
+broken bank), for a bit that fails the bank test, and for an end code that misses the band. Such a part fails test.
+
+Bisection reads the codes of a binary search for the first minimum at or below 433.92 MHz (6 sweeps), both
+neighbours of the code nearest the target, and codes 0, 1, 2, 4, 8 and 16 for the bank test. Each bit's step in
+1/f^2 of the minimum must lie within 35% of its weight times the median unit step. On the extracted core at tt the
+five bits read 0.95, 0.99, 1.00, 1.01 and 1.01 of their weights (touchstone bench at tt, release-1 core). Bisection
+therefore finds a stuck, open or swapped bit, and a swapped pair of files around the picked code. It cannot see
+the codes it does not read: a fault that shows only in a combination of bits (a short between two bit nodes, say),
+a swap of two files that are both unread, a bit whose capacitance is off by less than 35%, or a difference between
+the p and n banks, since the differential S11 averages the two sides. The full sweep of 32 codes checks the order of
+every code as well.
 
 .. image:: datasheet_s11.png
 

@@ -11,6 +11,12 @@ TARGET_HZ = 433.92e6
 CODES = 32
 BAND_HZ = (433.05e6, 434.79e6)
 MATCH_DB = -10.0  # an end code beyond which the target lies must meet this over the band
+BITS = 5
+BANK_CODES = (0, 1, 2, 4, 8, 16)
+# A bit's step may lie this far from its weight times the median unit step.
+# The drawn bank stays within 6% at tt, and a stuck, open or swapped bit
+# reads 0, 0.5 or 2.
+STEP_TOLERANCE = 0.35
 
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 _NONFINITE = re.compile(r"[+-]?(nan|inf|infinity)$", re.IGNORECASE)
@@ -200,6 +206,27 @@ def _check_spans(spans, label, reference=None):
                   f"{_mhz(start)} to {_mhz(stop)} (truncated sweep)")
 
 
+def _bank_test(minima, label):
+    """Each bit's step in 1/f^2 of the S11 minimum against its weight. The
+    loop capacitance grows with the code by a fixed unit, so 1/f^2 rises
+    by the same amount for each unit."""
+    for code in BANK_CODES:
+        if minima[code].edge:
+            _fail(label(code), f"minimum {_describe(minima[code])} cannot be read by the bank test, "
+                  f"which needs codes {', '.join(map(str, BANK_CODES))} inside the sweep (edge-limited bank code)")
+    base = minima[0].freq_hz ** -2
+    steps = [(minima[1 << bit].freq_hz ** -2 - base) / (1 << bit) for bit in range(BITS)]
+    unit = float(np.median(steps))
+    if not unit > 0:
+        _fail(None, f"the bank test reads no step in at least three of the {BITS} bits "
+              f"(median step {unit:.3g} per unit, broken bank)")
+    for bit, step in enumerate(steps):
+        ratio = step / unit
+        if abs(ratio - 1) > STEP_TOLERANCE:
+            _fail(None, f"bit {bit} (t{bit}): code {1 << bit} steps the loop by {ratio * (1 << bit):.2f} "
+                  f"units against a weight of {1 << bit} (stuck or miswired bit)")
+
+
 def _choose(minima, curves, target_hz, band_hz, codes, label):
     candidates = sorted(minima)
     distance = [abs(minima[code].freq_hz - target_hz) for code in candidates]
@@ -234,7 +261,7 @@ def _choose(minima, curves, target_hz, band_hz, codes, label):
     return Pick(code, chosen.freq_hz, minima)
 
 
-def _pick(curves, target_hz, band_hz, label):
+def _pick(curves, target_hz, band_hz, label, bank_test=True):
     for code in curves:
         if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
             _fail(label(code), f"outside the trim codes 0 to {CODES - 1}")
@@ -252,22 +279,27 @@ def _pick(curves, target_hz, band_hz, label):
         measured[code] = (freq, magnitude)
         spans[code] = (freq[0], freq[-1])
     _check_spans(spans, label)
+    if bank_test:
+        _bank_test(minima, label)
     _check_order(minima, label)
     return _choose(minima, measured, target_hz, band_hz, CODES, label)
 
 
-def pick(curves, target_hz=TARGET_HZ, band_hz=BAND_HZ):
+def pick(curves, target_hz=TARGET_HZ, band_hz=BAND_HZ, bank_test=True):
     """Code whose S11 minimum lies nearest the target. curves maps every
     code 0..31 to (freq_hz, s11). When that code is 0 or 31 and the target
     lies beyond it, the code is taken only if its S11 is at most -10 dB
     over the whole band_hz, judged from its samples with the band edges
-    interpolated in dB."""
-    return _pick(curves, target_hz, band_hz, _code_label)
+    interpolated in dB. The bank test reads codes 0, 1, 2, 4, 8 and 16 and
+    refuses a bit whose step is far from its weight."""
+    return _pick(curves, target_hz, band_hz, _code_label, bank_test)
 
 
-def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ):
-    """Same pick as the full sweep, end-code rule included, from at most
-    ceil(log2(codes + 1)) calls of sweep(code) -> (freq_hz, s11)."""
+def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ, bank_test=True):
+    """Same pick as the full sweep, end-code rule included, from
+    ceil(log2(codes + 1)) calls of sweep(code) -> (freq_hz, s11) for the
+    search, then the picked code's two neighbours and, with bank_test, the
+    codes 0, 1, 2, 4, 8 and 16 that are not yet swept."""
     band_hz = _check_band(band_hz)
     minima = {}
     measured = {}
@@ -294,8 +326,24 @@ def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ):
         else:
             below = middle
 
+    # The search alone trusts the mapping, so the bank's single bits and
+    # both neighbours of the picked code are read as well, and the order
+    # check then holds over all of them.
+    if bank_test:
+        for code in BANK_CODES:
+            measure(code)
+    while True:
+        nearest = min(minima, key=lambda code: abs(minima[code].freq_hz - target_hz))
+        missing = [code for code in (nearest - 1, nearest + 1) if 0 <= code < codes and code not in minima]
+        if not missing:
+            break
+        for code in missing:
+            measure(code)
+
     # Every sweep must cover the window of the first one.
     _check_spans(spans, _code_label, spans[swept[0]])
+    if bank_test:
+        _bank_test(minima, _code_label)
     _check_order(minima, _code_label)
     return _choose(minima, measured, target_hz, band_hz, codes, _code_label)
 
@@ -309,7 +357,8 @@ def _code_from_name(path):
     return int(match.group(1))
 
 
-def _scan(path, text):
+def _scan(path, text, ports=1):
+    columns = 1 + 2 * ports * ports
     lines = text.splitlines()
     unit = 1e9
     options = 0
@@ -339,8 +388,8 @@ def _scan(path, text):
         tokens = body.split()
         last = number == last_line
         cut = last and not text.endswith("\n")
-        if len(tokens) < 3 and last:
-            _fail(path, f"{where}: {len(tokens)} of 3 values (truncated file)")
+        if len(tokens) < columns and last:
+            _fail(path, f"{where}: {len(tokens)} of {columns} values (truncated file)")
         for token in tokens:
             if _NONFINITE.match(token):
                 _fail(path, f"{where}: non-finite value {token!r}")
@@ -348,8 +397,8 @@ def _scan(path, text):
                 if cut:
                     _fail(path, f"{where}: ends inside a value (truncated file)")
                 _fail(path, f"{where}: {body[:40]!r} is not a data row (garbled line)")
-        if len(tokens) != 3:
-            _fail(path, f"{where}: {len(tokens)} values, a one-port row has 3 (garbled line)")
+        if len(tokens) != columns:
+            _fail(path, f"{where}: {len(tokens)} values, a {ports}-port row has {columns} (garbled line)")
         values = [float(token) for token in tokens]
         if not all(math.isfinite(value) for value in values):
             _fail(path, f"{where}: non-finite value")
@@ -361,14 +410,18 @@ def _scan(path, text):
 
 
 def read_touchstone(path):
-    """(code, freq_hz, s11) from a one-port Touchstone file. The code is
-    the number at the end of the file stem (s11_code07.s1p is code 7)."""
+    """(code, freq_hz, s11) from a one-port Touchstone file, or S11 of a
+    two-port one (the differential Sdd that make touchstone writes). The
+    code is the number at the end of the file stem (s11_code07.s1p and
+    code07.s2p are code 7)."""
     import skrf
 
     name = str(path)
     code = _code_from_name(name)
-    if Path(name).suffix.lower() != ".s1p":
-        _fail(name, f"{Path(name).suffix or 'no suffix'} is not a one-port Touchstone file (.s1p)")
+    ports = {".s1p": 1, ".s2p": 2}.get(Path(name).suffix.lower())
+    if ports is None:
+        _fail(name, f"{Path(name).suffix or 'no suffix'} is not a one-port or two-port Touchstone file "
+              f"(.s1p or .s2p)")
     try:
         text = Path(name).read_bytes().decode("utf-8")
     except OSError as error:
@@ -376,7 +429,7 @@ def read_touchstone(path):
     except UnicodeDecodeError:
         _fail(name, "not a text file (garbled line)")
 
-    freq = _scan(name, text)
+    freq = _scan(name, text, ports)
     if np.unique(freq).size != freq.size:
         values, counts = np.unique(freq, return_counts=True)
         _fail(name, f"duplicated frequency {_mhz(values[counts > 1][0])}")
@@ -389,8 +442,8 @@ def read_touchstone(path):
     except Exception as error:
         reason = (str(error).splitlines() or [type(error).__name__])[0]
         _fail(name, f"scikit-rf cannot read it ({reason})")
-    if network.nports != 1 or network.f.size != freq.size:
-        _fail(name, "not a one-port Touchstone file")
+    if network.nports != ports or network.f.size != freq.size:
+        _fail(name, f"not a {ports}-port Touchstone file")
 
     _curve(network.f, network.s[:, 0, 0], name)
     return code, network.f.copy(), network.s[:, 0, 0].copy()
@@ -413,9 +466,11 @@ def _read_all(paths):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     use_bisect = "--bisect" in argv
-    paths = [argument for argument in argv if argument != "--bisect"]
+    # Only for sweeps too narrow to hold codes 0 to 16, never in production.
+    bank_test = "--no-bank-test" not in argv
+    paths = [argument for argument in argv if argument not in ("--bisect", "--no-bank-test")]
     if not paths or any(path.startswith("-") for path in paths):
-        print("usage: python -m soatune.trim [--bisect] FILE...", file=sys.stderr)
+        print("usage: soatune-trim [--bisect] [--no-bank-test] FILE...", file=sys.stderr)
         return 2
 
     try:
@@ -434,14 +489,14 @@ def main(argv=None):
                     _fail(_code_label(code), "no file given (missing code)")
                 return read_touchstone(files[code])[1:]
 
-            result = bisect(sweep)
+            result = bisect(sweep, bank_test=bank_test)
         else:
             files, curves = _read_all(paths)
 
             def label(code):
                 return f"{files[code]} (code {code})" if code in files else _code_label(code)
 
-            result = _pick(curves, TARGET_HZ, BAND_HZ, label)
+            result = _pick(curves, TARGET_HZ, BAND_HZ, label, bank_test)
     except TrimError as error:
         print(str(error), file=sys.stderr)
         return 1

@@ -11,8 +11,7 @@ import numpy as np
 import pytest
 
 from soatune import trim
-from soatune.trim import (BAND_HZ, TARGET_HZ, TrimError, bisect, curve_minimum, pick,
-                          read_touchstone)
+from soatune.trim import BAND_HZ, TARGET_HZ, TrimError, curve_minimum, read_touchstone
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -23,6 +22,19 @@ FAULT_SETS = [name for name, spec in MANIFEST.items() if spec["fault"] is not No
 _spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
 make_cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(make_cases)
+
+
+# PICK WITHOUT THE BANK TEST
+# Most synthetic sets are swept in windows that leave code 0 or code 16 at a
+# sweep edge, where the bank test cannot read them, so the pick itself is
+# tested without it. The bank test has its own tests below.
+
+def pick(curves, **options):
+    return trim.pick(curves, **{"bank_test": False, **options})
+
+
+def bisect(sweep, **options):
+    return trim.bisect(sweep, **{"bank_test": False, **options})
 
 
 def files(name):
@@ -53,9 +65,10 @@ def copy_set(name, folder):
     return folder
 
 
-def run_cli(*arguments):
+def run_cli(*arguments, bank_test=False):
     environment = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
-    return subprocess.run([sys.executable, "-m", "soatune.trim", *map(str, arguments)],
+    options = [] if bank_test else ["--no-bank-test"]
+    return subprocess.run([sys.executable, "-m", "soatune.trim", *options, *map(str, arguments)],
                           capture_output=True, text=True, cwd=ROOT, env=environment)
 
 
@@ -65,6 +78,11 @@ def bound_hz(freq, minimum_hz):
     rounding of Touchstone values."""
     step = np.max(np.abs(np.diff(np.sort(freq))))
     return 1.01 * step * step / (2 * minimum_hz) + 1e3
+
+
+# Six sweeps for the search, the picked code's two neighbours and the five
+# single-bit codes and code 0 of the bank test, less those already swept.
+BISECT_SWEEPS = 6 + 2 + 6
 
 
 def reported_mhz(message):
@@ -220,7 +238,7 @@ def test_rlc_code_sets_pick_nearest(grid):
             assert result in (nearest, second)
         sweep, calls = counted(curves)
         assert bisect(sweep).code == result
-        assert len(calls) <= 6
+        assert len(calls) <= BISECT_SWEEPS
     assert decisive >= 120
 
 
@@ -415,7 +433,7 @@ def test_end_code_meeting_the_band_is_picked(name, code):
     assert abs(result.freq_hz - minimum) < 50e3
     sweep, calls = counted(curves)
     assert bisect(sweep).code == code
-    assert len(calls) <= 6
+    assert len(calls) <= BISECT_SWEEPS
 
 
 END_REFUSED = {
@@ -436,7 +454,7 @@ def test_end_code_missing_the_band_is_refused(name):
     sweep, calls = counted(curves)
     with pytest.raises(TrimError, match=END_REFUSED[name]):
         bisect(sweep)
-    assert len(calls) <= 6
+    assert len(calls) <= BISECT_SWEEPS
 
 
 def v_dip(freq, minimum_hz, slope_db_per_hz, floor_db=-30.0):
@@ -496,7 +514,7 @@ def test_end_code_band_outside_sweep(code):
     sweep, calls = counted(curves)
     with pytest.raises(TrimError, match=message):
         bisect(sweep)
-    assert len(calls) <= 6
+    assert len(calls) <= BISECT_SWEEPS
 
 
 @pytest.mark.parametrize("band", [(434.79e6, 433.05e6), (433.05e6, np.nan), "band", (1, 2, 3)])
@@ -532,7 +550,7 @@ def test_bisect_matches_full_pick():
     for curves in cases:
         sweep, calls = counted(curves)
         assert outcome(lambda: bisect(sweep)) == outcome(lambda: pick(curves))
-        assert len(calls) <= 6 and len(calls) == len(set(calls))
+        assert len(calls) <= BISECT_SWEEPS and len(calls) == len(set(calls))
         picked.add(outcome(lambda: pick(curves)))
     # the shifted cases walk the pick across the whole code range
     assert set(range(32)) <= picked
@@ -543,7 +561,7 @@ def test_bisect_on_every_target():
     for target in np.linspace(381e6, 499e6, 200):
         sweep, calls = counted(curves)
         assert bisect(sweep, target_hz=target).code == pick(curves, target_hz=target).code
-        assert len(calls) <= 6
+        assert len(calls) <= BISECT_SWEEPS
 
 
 def test_bisect_reports_truncated_sweep():
@@ -632,3 +650,128 @@ def test_cli_refuses_end_code_missing_the_band(name, code):
     assert (result.returncode, result.stdout) == (1, "")
     assert re.match(END_REFUSED[name], result.stderr.rstrip("\n"))
     assert result.stderr.count("\n") == 1
+
+
+# BANK TEST AND NEIGHBOURS
+# The loop capacitance grows by one unit a code, so these sets place the
+# minima at 1 / (2 pi sqrt(L (C0 + code Cu))), code 0 at 500 MHz and code 31
+# at 380 MHz, and sweep 300 to 600 MHz in 1 MHz steps as production does.
+
+def bank_minima(target_code=None):
+    inverse = np.linspace(500e6 ** -2, 380e6 ** -2, 32)
+    minima = inverse ** -0.5
+    if target_code is not None:
+        minima = minima * TARGET_HZ / minima[target_code]
+    return list(minima)
+
+
+def write_bank_set(folder, minima, mapping=None, ports=1):
+    """One file a code. mapping(code) gives the code whose curve the file
+    holds, as a damaged bank or a swapped file would."""
+    freq = make_cases.window(300, 600, 1)
+    for code in range(32):
+        source = code if mapping is None else mapping(code)
+        s11 = make_cases.match_curve(freq, minima[source])
+        if ports == 1:
+            text = make_cases.touchstone(freq, s11)
+            name = f"s11_code{code:02d}.s1p"
+        else:
+            rows = [f"{f:.0f} {v.real:.6f} {v.imag:.6f} 0.5 0.1 0.001 0 0.2 -0.1"
+                    for f, v in zip(freq, s11)]
+            text = "! two-port test file\n# Hz S RI R 100\n" + "\n".join(rows) + "\n"
+            name = f"code{code:02d}.s2p"
+        (folder / name).write_text(text)
+    return sorted(folder.glob(f"*.s{ports}p"))
+
+
+def test_bank_test_passes_a_good_bank(tmp_path):
+    paths = write_bank_set(tmp_path, bank_minima(target_code=12))
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *paths, bank_test=True)
+        assert (result.returncode, result.stdout, result.stderr) == (0, "12\n", "")
+
+
+def test_bank_test_reads_the_single_bits(tmp_path):
+    curves = load_bank(tmp_path, bank_minima(target_code=12))
+    sweep, calls = counted(curves)
+    assert trim.bisect(sweep).code == 12
+    assert set(trim.BANK_CODES) | {11, 13} <= set(calls)
+    assert len(calls) <= BISECT_SWEEPS and len(calls) == len(set(calls))
+
+
+def load_bank(folder, minima, mapping=None):
+    curves = {}
+    for path in write_bank_set(folder, minima, mapping):
+        code, freq, s11 = read_touchstone(path)
+        curves[code] = (freq, s11)
+    return curves
+
+
+@pytest.mark.parametrize("bit", range(5))
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_stuck_bit_is_named(tmp_path, bit, stuck):
+    def mapping(code):
+        return code | (1 << bit) if stuck else code & ~(1 << bit)
+
+    paths = write_bank_set(tmp_path, bank_minima(target_code=12), mapping)
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *paths, bank_test=True)
+        assert (result.returncode, result.stdout) == (1, "")
+        assert result.stderr.startswith(f"bit {bit} (t{bit}): code {1 << bit} steps the loop by 0.00 units")
+        assert result.stderr.endswith("(stuck or miswired bit)\n")
+
+
+def test_swapped_bits_are_named(tmp_path):
+    swap = {1: 2, 2: 1}
+
+    def mapping(code):
+        low = code & 3
+        return (code & ~3) | (swap.get(low, low))
+
+    paths = write_bank_set(tmp_path, bank_minima(target_code=12), mapping)
+    result = run_cli("--bisect", *paths, bank_test=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("bit 0 (t0): code 1 steps the loop by 2.")
+
+
+def test_swapped_neighbours_fail_bisection(tmp_path):
+    # The review's case: the files of codes 9 and 11 swapped around a
+    # target at code 10, where a search without the neighbours picked 11.
+    def mapping(code):
+        return {9: 11, 11: 9}.get(code, code)
+
+    paths = write_bank_set(tmp_path, bank_minima(target_code=10), mapping)
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *paths, bank_test=True)
+        assert (result.returncode, result.stdout) == (1, "")
+        assert re.search(r"code 1[01]\)?: minimum .* \(broken order\)\n$", result.stderr)
+
+
+def test_bank_test_refuses_a_narrow_sweep():
+    result = run_cli("--bisect", *files("edges"), bank_test=True)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr.startswith("code 0: minimum at or above 470.000 MHz (sweep edge) cannot be read "
+                                    "by the bank test")
+
+
+# TWO-PORT FILES AND THE INSTALLED COMMAND
+
+def test_two_port_file_gives_its_s11(tmp_path):
+    minima = bank_minima(target_code=12)
+    (tmp_path / "one").mkdir()
+    one = read_touchstone(write_bank_set(tmp_path / "one", minima)[5])
+    two = read_touchstone(write_bank_set(tmp_path, minima, ports=2)[5])
+    assert one[0] == two[0] == 5
+    assert np.allclose(one[1], two[1]) and np.allclose(one[2], two[2], atol=1e-6)
+
+
+def test_installed_command_from_another_folder(tmp_path):
+    command = Path(sys.executable).parent / "soatune-trim"
+    assert command.is_file(), "soatune-trim is not installed in this Python's environment (make venv)"
+    paths = write_bank_set(tmp_path, bank_minima(target_code=20), ports=2)
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    result = subprocess.run([str(command), "--bisect", *[os.path.relpath(path, elsewhere) for path in paths]],
+                            capture_output=True, text=True, cwd=elsewhere, env=environment)
+    assert (result.returncode, result.stdout, result.stderr) == (0, "20\n", "")

@@ -156,7 +156,8 @@ make touchstone   # Sdd of every code at every corner, 10 MHz to 3 GHz, into bui
 
 make montecarlo and make touchstone are not part of CI.
 
-`bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest) through `make venv`,
+`bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest, and setuptools to
+install soatune-trim) through `make venv`,
 calls `make check` and prints its wall time.
 
 The project needs the `signoff` command, with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
@@ -171,15 +172,28 @@ circuit faults; the spec check took 6 min). signoff notes that the follower in t
 
 ## Trim procedure
 
-`python -m soatune.trim FILE...` reads one Touchstone S11 file per code (the code is the number at the end of the file
-name) and prints the picked code. Each curve's minimum comes from a parabola through the lowest sample and its two
-neighbours in |S11|^2 / (1 - |S11|^2), the ratio of reflected to delivered power, which is exactly quadratic in the
-reactance of a series RLC input. The code whose minimum lies nearest 433.92 MHz is picked. A minimum at the edge of the
-sweep is a one-sided result, since the end codes normally lie well outside the band. When the target lies beyond an
-end code, that code is picked if its own S11 meets -10 dB from 433.05 to 434.79 MHz, and the procedure fails and names
-the code otherwise. It also stops with one line naming the file or code for a missing, empty, truncated, garbled,
-non-finite or duplicated sweep, for a picked code or neighbour that is edge-limited, and for minima that do not fall
-as the code rises. `--bisect` reaches the same code with at most 6 sweeps.
+`make venv` installs the procedure as the command `soatune-trim` in build/venv/bin, which runs from any folder:
+
+```
+build/venv/bin/soatune-trim [--bisect] FILE...
+```
+
+It reads one Touchstone file per code, either a one-port S11 file (.s1p) or the differential two-port file that
+`make touchstone` writes (.s2p, whose S11 is used), with the code as the number at the end of the file name, and prints
+the picked code. Each curve's minimum comes from a parabola through the lowest sample and its two neighbours in
+|S11|^2 / (1 - |S11|^2), the ratio of reflected to delivered power, which is exactly quadratic in the reactance of a
+series RLC input. The code whose minimum lies nearest 433.92 MHz is picked. A minimum at the edge of the sweep is a
+one-sided result, since the end codes normally lie well outside the band. When the target lies beyond an end code,
+that code is picked if its own S11 meets -10 dB from 433.05 to 434.79 MHz, and the procedure fails and names the code
+otherwise.
+
+Before a code is accepted, a bank test reads codes 0, 1, 2, 4, 8 and 16 and compares each bit's step in 1/f^2 of the
+minimum with its weight times the median unit step. A bit more than 35% off (a stuck, open or swapped bit reads 0, 0.5
+or 2 times its weight) fails the part with a line naming the bit. The procedure also stops with one line naming the
+file or code for a missing, empty, truncated, garbled, non-finite or duplicated sweep, for a picked code or neighbour
+that is edge-limited, and for minima that do not fall as the code rises. `--bisect` reaches the same code from at most
+14 sweeps: 6 for the search, the picked code's two neighbours, and the bank test's codes not yet swept.
+`--no-bank-test` leaves the bank test out for a sweep too narrow to hold codes 0 to 16, and is not for production.
 
 ## Layout of the repository
 
