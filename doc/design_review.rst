@@ -215,3 +215,23 @@ that covers it in this project. Where coverage is still to come, the row says so
        amplifier at -40 and 85 C with that code.
      - Rows nf, s11_band and s21_trimmed_at_27c, on the nominal board and (_detuned) on both detuned boards, at every
        corner at -40 and 85 C, in signoff/soatune.toml.
+   * - R32
+     - Bisection picks a wrong code silently. Files of codes 9 and 11 swapped gave code 11 where 10 is right, and a
+       stuck trim bit passed in 3 of 10 cases (bit 3 stuck at 0 gave code 15), while the datasheet said a broken
+       mapping exits 1.
+     - ships a broken bank
+     - Bisection reads both neighbours of the code nearest the target, so the order check spans them, and a bank test
+       reads codes 0, 1, 2, 4, 8 and 16 and fails a bit whose step in 1/f^2 lies more than 35% from its weight times
+       the median unit step, naming the bit. Both run by default in the full sweep and in bisection.
+     - tests/test_trim.py through the command, in both modes: the files of codes 9 and 11 swapped around a target at
+       code 10 (broken order), each of the five bits stuck at 0 and at 1 (the bit named), bits 1 and 2 swapped, a
+       good bank, and a sweep too narrow for the bank test.
+   * - R33
+     - make layout-png and make datasheet called $(PYTHON_EXE), which a clean environment does not set, so both
+       recipes failed. The trim command as documented needed the venv and the repository root.
+     - breaks the documented use
+     - pyproject.toml installs the procedure as soatune-trim into the venv (make venv), and it reads .s1p and the
+       .s2p files of make touchstone. The Makefile takes PYTHON_EXE or python3, whichever imports klayout, or stops
+       with a message.
+     - .ci/run runs make layout-png with the environment CI gives. tests/test_trim.py runs the installed command
+       from another folder on .s2p files.
