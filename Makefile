@@ -35,21 +35,27 @@ check: test extract
 	exit $$status
 
 # LAYOUT
-# Magic keeps running after an error in the script, so the GDS is removed
+# Magic keeps running after an error in the script, so each GDS is removed
 # first and its absence reported.
+BLOCKS := lna_core sf_buffer
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/lna_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/lna_core.gds || { tail -20 build/layout/magic.log; exit 1; }
+	@for block in $(BLOCKS); do \
+		rm -f build/layout/$$block.gds; \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1; \
+		test -s build/layout/$$block.gds || { tail -20 build/layout/$$block.log; exit 1; }; \
+	done
 
 # Magic extracts each finger on its own. The merged copy joins them back into
 # mult=N m=N instances, which keeps the mismatch statistics and runs the
 # transient benches about ten times faster.
 extract: layout
-	signoff extract signoff/lna_core.toml lna_core
-	python3 scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+	@for block in $(BLOCKS); do \
+		signoff extract signoff/$$block.toml $$block || exit 1; \
+		python3 scripts/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
 # MISMATCH AT TYPICAL
 # Not part of check. The benches run one after another on JOBS cores each.
@@ -85,6 +91,7 @@ touchstone: venv extract
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py --gds build/layout/sf_buffer.gds --cell sf_buffer --out doc/sf_buffer_layout.png
 
 # DATASHEET PLOTS
 # The model bench at every corner gives the S11 curves, the minima of both

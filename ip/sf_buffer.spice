@@ -50,14 +50,4 @@ xccp dn gp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xccn dp gn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrgp vsink gp vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrgn vsink gn vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-
-* WIRE LOADS (estimates)
-cwoutp outp vss 30f
-cwoutn outn vss 30f
-cwsp sp vss 10f
-cwsn sn vss 10f
-cwgp gp vss 20f
-cwgn gn vss 20f
-cwcgp cgp vss 5f
-cwcgn cgn vss 5f
 .ends sf_buffer
