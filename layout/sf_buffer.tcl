@@ -231,7 +231,7 @@ set y_enb_bar {31.6 32.4}
 set y_vdd_rail {33.0 36.4}
 set y_ntap 36.0
 set y_nwell {28.0 37.0}
-set y_vss_rail {-4.8 -3.2}
+set y_vss_rail {-5.8 -3.2}
 set y_port {37.6 38.6}
 set x_outer_tap 92.5
 set x_pulldown 86.0
@@ -374,7 +374,9 @@ foreach sign {-1 1} {
         [expr {$xc + $e6 - 0.2}] 35.3
 }
 
-# Bottom metal2 rail joins both halves under the centre
+# Bottom metal2 rail joins both halves under the centre. The MIMs keep
+# metal3 out, so this rail alone carries the n half's sink current to the
+# vss pin: 2.6 um holds 7 mA average and 16 mA rms.
 rect m2 [expr {-$x_outer_tap - 0.3}] [lindex $y_vss_rail 0] [expr {$x_outer_tap + 0.3}] [lindex $y_vss_rail 1]
 
 # GATES
