@@ -52,10 +52,10 @@ layout:
 # mult=N m=N instances, which keeps the mismatch statistics and runs the
 # transient benches about ten times faster.
 extract: layout
-	@for block in $(BLOCKS); do \
-		signoff extract signoff/$$block.toml $$block || exit 1; \
-		python3 scripts/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
-	done
+	signoff extract signoff/lna_core.toml lna_core
+	python3 scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+	signoff extract signoff/sf_buffer.toml -D follower_netlist= sf_buffer
+	python3 scripts/merge_fingers.py build/extracted/sf_buffer.spice build/extracted/sf_buffer_merged.spice
 
 # MISMATCH AT TYPICAL
 # Not part of check. The benches run one after another on JOBS cores each.
