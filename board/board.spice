@@ -14,6 +14,24 @@ lbond chip mid 1.2n
 rbond mid board 0.15
 .ends bond
 
+* RF PAD AND BOND WIRE
+* The kit's analog pad (sky130_ef_io__analog_minesd_pad) with one ESD diode
+* to each rail. Its metal, from Magic's extraction of the kit's pad layout
+* with the diodes left out, is 198 fF to the supply busses and 212 fF to the
+* ground busses, most of it the pad's fingers over the diodes.
+* The kit's netlist writes the diodes as area=5e+13 pj=1.02e+08, which under
+* the kit's scale draws 12.7 mA at tt. The same diodes at 50 um2 and 102 um
+* (the written values read in pm) stand in: 79.5 fF for the pair at 0.68 V,
+* 84 fF at 0 V, 0.4 pA of leakage.
+.subckt rf_bond chip board vdd vss
+cpadvdd chip vdd 198f
+cpadvss chip vss 212f
+xdvss vss chip sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102 rs_int=1
+xdvdd chip vdd sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102 rs_int=1
+lbond chip mid 1.2n
+rbond mid board 0.15
+.ends rf_bond
+
 * DC BLOCK
 * 100 pF C0G with its ESR and ESL.
 .subckt dcblock a b
@@ -31,10 +49,10 @@ xdcp rfp gcp dcblock
 xdcn rfn gcn dcblock
 xlgp gcp gbp coil inductance={lg}
 xlgn gcn gbn coil inductance={lg}
-xbgp inp gbp vss bond
-xbgn inn gbn vss bond
-xbsp srcp sbp vss bond
-xbsn srcn sbn vss bond
+xbgp inp gbp vdd vss rf_bond
+xbgn inn gbn vdd vss rf_bond
+xbsp srcp sbp vdd vss rf_bond
+xbsn srcn sbn vdd vss rf_bond
 xlsp sbp msp coil inductance={ls}
 xlsn sbn msn coil inductance={ls}
 vmsp msp 0 0
