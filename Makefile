@@ -4,7 +4,7 @@ SAMPLES := 100
 JOBS := 3
 MONTECARLO_BENCHES := rf pretrim p1db stability
 
-.PHONY: all venv run test check clean layout extract layout-png montecarlo touchstone datasheet
+.PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet
 
 all: check
 
@@ -50,6 +50,22 @@ layout:
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	python3 scripts/merge_fingers.py build/extracted/lna_core.spice build/extracted/lna_core_merged.spice
+
+# CORE WITHOUT THE MIM PLATE COUPLINGS
+# Not part of check. Magic counts metal4 over metal3 under each MIM, which the
+# kit's MIM model already holds, so the trim range and the rf rows are run
+# again on a copy without those couplings. The design is centred between the
+# two runs.
+CORNERS := tt ss_hot ss_cold ff_cold ss_hot_lowres
+
+uncoupled: venv extract
+	python3 scripts/uncouple_mim.py build/extracted/lna_core_merged.spice build/extracted/lna_core_uncoupled.spice
+	@status=0; \
+	for corner in $(CORNERS); do \
+		signoff sim signoff/soatune.toml pretrim rf --corner $$corner --samples 0 -j 1 \
+			-D core=lna_core_uncoupled --out build/uncoupled/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # MISMATCH AT TYPICAL
 # Not part of check. The benches run one after another on JOBS cores each.
