@@ -18,11 +18,14 @@ rbond mid board 0.15
 * The kit's analog pad (sky130_ef_io__analog_minesd_pad) with one ESD diode
 * to each rail. Its metal, from Magic's extraction of the kit's pad layout
 * with the diodes left out, is 198 fF to the supply busses and 212 fF to the
-* ground busses, most of it the pad's fingers over the diodes.
+* ground busses.
 * The kit's netlist writes the diodes as area=5e+13 pj=1.02e+08, which under
 * the kit's scale draws 12.7 mA at tt. The same diodes at 50 um2 and 102 um
 * (the written values read in pm) stand in: 79.5 fF for the pair at 0.68 V,
-* 84 fF at 0 V, 0.4 pA of leakage.
+* 84 fF at 0 V, 0.4 pA of leakage. rs_int=1 gives about 0.03 ohm in series.
+* The kit's 0.6 nohm leaves the junction node unconditioned, and the
+* operating point at ss_hot then settled with 7 mA through a reverse-biased
+* diode after gmin stepping.
 .subckt rf_bond chip board vdd vss
 cpadvdd chip vdd 198f
 cpadvss chip vss 212f
