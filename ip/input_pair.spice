@@ -12,10 +12,12 @@ xm1na dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725
 xm1nb dsn inn srcn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=72 m=72
 
 * FIXED GATE-SOURCE CAPACITORS
-* About 0.73 pF each, top plate on the gate, bottom plate on the quiet
-* source side
-xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* About 0.57 pF each, top plate on the gate, bottom plate on the quiet
+* source side. Cut from 19 um when the pads came in, so that code 0 at ss_hot
+* and code 31 at ff_cold keep their margins both with and without Magic's
+* plate couplings under the MIMs (R27, R29).
+xcfixp inp srcp sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+xcfixn inn srcn sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 * CASCODES
 * Half the width of M1 keeps the capacitance on dsp low. L = 0.25 um cuts

@@ -2,13 +2,14 @@
 .subckt trim_bank gate source t4 t3 t2 t1 t0 vss
 
 * BINARY MIM UNITS
-* A 5.3 um unit is about 59 fF. Sized from the whole loop for code 0 near
-* 500 MHz and code 31 near 380 MHz (R2). Bottom plates face the switches.
-xc0 gate n0 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-xc1 gate n1 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=2 m=2
-xc2 gate n2 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=4 m=4
-xc3 gate n3 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=8 m=8
-xc4 gate n4 sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 mult=16 m=16
+* A 5.5 um unit is about 64 fF. With the pads in, code 0 sits near 485 MHz
+* at ss_hot and code 31 near 383 MHz at ff_cold without the plate couplings,
+* their worst cases. Bottom plates face the switches.
+xc0 gate n0 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
+xc1 gate n1 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mult=2 m=2
+xc2 gate n2 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mult=4 m=4
+xc3 gate n3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mult=8 m=8
+xc4 gate n4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mult=16 m=16
 
 * SWITCHES
 * 4 um per unit keeps each bit's Q near 60 at 433.92 MHz with the gate at

@@ -13,9 +13,9 @@ set hold_width 0.42
 set hold_length 1
 set diode_width 0.5         ;# Mc
 set diode_length 1
-set unit_size 5.3
+set unit_size 5.5
 set bit_units {1 2 4 8 16}  ;# t0 to t4
-set cfix_size 19.0
+set cfix_size 16.8
 set ccas_size 30
 set cbias_size 30
 set csink_size 20
