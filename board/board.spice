@@ -22,15 +22,16 @@ rbond mid board 0.15
 * The kit's netlist writes the diodes as area=5e+13 pj=1.02e+08, which under
 * the kit's scale draws 12.7 mA at tt. The same diodes at 50 um2 and 102 um
 * (the written values read in pm) stand in: 79.5 fF for the pair at 0.68 V,
-* 84 fF at 0 V, 0.4 pA of leakage. rs_int=1 gives about 0.03 ohm in series.
-* The kit's 0.6 nohm leaves the junction node unconditioned, and the
-* operating point at ss_hot then settled with 7 mA through a reverse-biased
-* diode after gmin stepping.
+* 84 fF at 0 V, 0.4 pA of leakage. rs_int=0 drops the diodes' series
+* resistance and its inner node. The kit's 0.6 nohm leaves that node
+* unconditioned: the operating point at ss_hot settled with 7 mA through a
+* reverse-biased diode after gmin stepping, and at 0.03 ohm the transient
+* at tt stopped on a timestep too small.
 .subckt rf_bond chip board vdd vss
 cpadvdd chip vdd 198f
 cpadvss chip vss 212f
-xdvss vss chip sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102 rs_int=1
-xdvdd chip vdd sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102 rs_int=1
+xdvss vss chip sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102 rs_int=0
+xdvdd chip vdd sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102 rs_int=0
 lbond chip mid 1.2n
 rbond mid board 0.15
 .ends rf_bond
