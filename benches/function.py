@@ -6,10 +6,10 @@ DRIVE_DBM = -40.0
 
 def bench(work):
     pick = rig.sweep(work)
-    p_avail_dbm, p_out_dbm = rig.large_signal(work, "function", pick.code, DRIVE_DBM)
+    drive = rig.large_signal(work, "function", pick.code, DRIVE_DBM)
 
     figure("code", pick.code)
-    figure("gain_db", p_out_dbm[0] - p_avail_dbm[0])
+    figure("gain_db", drive.p_out_dbm[0] - drive.p_avail_dbm[0])
 
 
 if __name__ == "__main__":

@@ -18,47 +18,91 @@ rload outp outn 100
 .csparam step_db={step_db}
 .csparam steps={steps}
 .csparam periods={periods}
-.csparam kept={kept}
+.csparam window={window}
+.csparam longest={longest}
+.csparam settle_db={settle_db}
 
 .control
 set num_threads=1
 set wr_singlescale
 option noinit
 
+* Plain trapezoidal steps ring on the pad diodes behind the gate coils: at
+* tt the step from -14 to -12 dBm stopped on a timestep too small at the
+* gate coil. A little damping holds it.
+option xmu=0.4
+
 * TIMING
-* Each transient starts from its operating point. Only the last periods are
-* stored, from half a period early so that the kept window is fully covered.
+* One transient runs every step, so each step starts from the state that the
+* one before left. A step runs at least PERIODS, then on in windows of
+* WINDOW periods until the output swing over the last window moves less
+* than SETTLE_DB against the window before. The node that settles is each
+* sink gate behind its 22 kohm choke, with a time constant near 80 periods,
+* and a fixed 120 periods from the operating point read the gain 0.2 to
+* 0.3 dB short near compression (R30).
 let period = 1/433.92e6
 let tstep = period/64
-let tstop = periods*period
-let tstart = (periods - kept - 0.5)*period
+let tmax = steps*longest*period
 
 * POWER STEPS
 * Available power from the 100 ohm differential source, so each side's EMF
 * has a peak of sqrt(8*100*P)/2. The steps stop once the output swing has
-* fallen 3 dB against the first step, well past the 1 dB point. The loop
-* vectors are made here, in the constants plot, to survive each destroy.
+* fallen 3 dB against the first step, well past the 1 dB point. Each step's
+* end is echoed to the log, where the bench reads it. The loop vectors are
+* made here, in the constants plot, so that they outlive every new plot.
 let step = 0
 let reference = 0
 let ratio = 0
+let tend = 0
+let running = 0
 while step < steps
   let power = first_dbm + step*step_db
   let amplitude = sqrt(800*1e-3*10^(power/10))/2
   let negative = -amplitude
   alter @vdrivep[sin] = [ 0 $&amplitude 433.92meg ]
   alter @vdriven[sin] = [ 0 $&negative 433.92meg ]
-  tran $&tstep $&tstop $&tstart $&tstep
-  let vout = v(outp) - v(outn)
-  wrdata large$&step vout
-  meas tran swing pp vout
-  let ratio = swing/amplitude
+  let tend = tend + periods*period
+  let run = periods
+  let moved = 1
+  while moved > settle_db
+    if run > longest
+      echo "Error: step $&step still moves $&moved dB after $&longest periods"
+      quit 1
+    end
+    * delete all clears the save list as well, so it is given after
+    delete all
+    stop when time > $&tend
+    if running = 0
+      save vddb v(outp) v(outn) v.xboard.vmvdd#branch v.xboard.vmiref#branch
+      tran $&tstep $&tmax 0 $&tstep
+      let running = 1
+    else
+      resume
+    end
+    let vout = v(outp) - v(outn)
+    let late_from = tend - window*period
+    let early_from = tend - 2*window*period
+    meas tran late pp vout from=$&late_from to=$&tend
+    meas tran early pp vout from=$&early_from to=$&late_from
+    let moved = abs(20*log10(late/early))
+    if moved > settle_db
+      let tend = tend + window*period
+      let run = run + window
+    end
+  end
+  echo "step_end $&step $&tend"
+  let ratio = late/amplitude
   if step = 0
     let reference = ratio
   end
-  destroy
   let step = step + 1
   if ratio < reference/sqrt(2)
     break
   end
 end
+
+let vout = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn))/2
+let supply = v.xboard.vmvdd#branch + v.xboard.vmiref#branch
+wrdata large vout vcm supply vddb
 .endc

@@ -19,7 +19,10 @@ CODES = 32
 SOURCE_KELVIN = 290.0
 PORTS = 4
 LOAD_OHM = 100.0
-PERIODS = 120  # the gate chokes settle with a time constant near 30 periods
+PERIODS = 120  # least run of a power step
+SETTLE_WINDOW = 20  # periods
+SETTLE_DB = 0.05
+LONGEST_STEP = 1000  # periods
 KEPT_PERIODS = 10
 
 # Lines of an ngspice log that void a run. A control-section error does not
@@ -196,30 +199,62 @@ def noise_figure_db(work, code):
 
 # LARGE SIGNAL AT THE PICKED CODE
 
+class Drive(NamedTuple):
+    """One row a power step, from the last KEPT_PERIODS of the step."""
+    p_avail_dbm: np.ndarray
+    p_out_dbm: np.ndarray
+    supply_ma: np.ndarray
+    power_mw: np.ndarray
+    out_cm_v: np.ndarray
+    quiescent_power_mw: float
+    quiescent_out_cm_v: float
+
+
+STEP_END = re.compile(r"^step_end (\d+) (\S+)\s*$", re.MULTILINE)
+
+
+def window_mean(time, value, start, end):
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise BenchError(f"no samples from {start:.4g} to {end:.4g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def large_signal(work, name, code, first_dbm, step_db=2.0, last_dbm=None):
-    """Available power and output power (dBm) of each transient step. The
-    deck stops stepping on its own once the output is well compressed."""
+    """Available power, output power, supply power and output common mode of
+    each transient step. The deck stops stepping on its own once the output
+    is well compressed."""
     if last_dbm is None:
         last_dbm = first_dbm
     steps = int(round((last_dbm - first_dbm) / step_db)) + 1
     params = {"code": code, "first_dbm": first_dbm, "step_db": step_db, "steps": steps,
-              "periods": PERIODS, "kept": KEPT_PERIODS}
+              "periods": PERIODS, "window": SETTLE_WINDOW, "longest": LONGEST_STEP,
+              "settle_db": SETTLE_DB}
     deck = write_deck(work, name, f"large signal at {work.corner}", ["large_signal.cir"], params)
-    simulate(work, deck, ["large0"], stale=["large*[0-9]"])
+    simulate(work, deck, ["large"])
 
-    p_avail_dbm = []
-    p_out_dbm = []
-    for step in range(steps):
-        path = work.folder / f"large{step}"
-        if not path.is_file():
-            break
-        data = measure.read_wrdata(path, 2)
-        amplitude = measure.fundamental(data[:, 0], data[:, 1], trim.TARGET_HZ, KEPT_PERIODS)
+    data = measure.read_wrdata(work.folder / "large", 5)
+    time, vout, vcm, supply, vddb = data.T
+    ends = {int(step): float(end) for step, end in STEP_END.findall(deck.with_suffix(".log").read_text())}
+    if sorted(ends) != list(range(len(ends))) or not ends:
+        raise BenchError(f"{deck.name}: step ends missing from the log")
+
+    period = 1.0 / trim.TARGET_HZ
+    rows = {key: [] for key in Drive._fields[:5]}
+    for step in range(len(ends)):
+        end = ends[step]
+        start = end - KEPT_PERIODS * period
+        kept = (time >= start - period) & (time <= end)
+        amplitude = measure.fundamental(time[kept], vout[kept], trim.TARGET_HZ, KEPT_PERIODS)
         if not amplitude > 0:
-            raise BenchError(f"{path.name}: no output at {trim.TARGET_HZ / 1e6:.2f} MHz")
-        p_avail_dbm.append(first_dbm + step * step_db)
-        p_out_dbm.append(10 * np.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3))
-    return np.array(p_avail_dbm), np.array(p_out_dbm)
+            raise BenchError(f"step {step}: no output at {trim.TARGET_HZ / 1e6:.2f} MHz")
+        rows["p_avail_dbm"].append(first_dbm + step * step_db)
+        rows["p_out_dbm"].append(10 * np.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3))
+        rows["supply_ma"].append(1e3 * window_mean(time, supply, start, end))
+        rows["power_mw"].append(1e3 * window_mean(time, supply * vddb, start, end))
+        rows["out_cm_v"].append(window_mean(time, vcm, start, end))
+    return Drive(**{key: np.array(value) for key, value in rows.items()},
+                 quiescent_power_mw=1e3 * supply[0] * vddb[0], quiescent_out_cm_v=float(vcm[0]))
 
 
 # FIGURES
