@@ -4,7 +4,7 @@ SAMPLES := 100
 JOBS := 3
 MONTECARLO_BENCHES := rf pretrim p1db stability
 
-.PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet
+.PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet drive-sweep
 
 all: check
 
@@ -112,6 +112,14 @@ datasheet: venv extract
 	signoff sim signoff/soatune.toml drift --samples 0 -j $(JOBS) --at temp=-40,27,85 --out build/datasheet/drift
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet/model/spec/model build/datasheet/drift/spec/drift
 	$(PYTHON_EXE) scripts/layout_png.py
+
+# SUPPLY AND COMMON MODE UNDER DRIVE
+# The p1db bench at tt writes the supply current, the power and the output
+# common mode of every power step, from -40 dBm to past the 1 dB point.
+drive-sweep: venv extract
+	signoff sim signoff/soatune.toml p1db --corner tt --samples 0 -j 1 --out build/drive_sweep
+	mkdir -p build/datasheet
+	cp build/drive_sweep/spec/p1db/tt/drive_sweep.csv build/datasheet/drive_sweep_tt.csv
 
 clean:
 	rm -rf build

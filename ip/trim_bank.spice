@@ -12,9 +12,10 @@ xc3 gate n3 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mult=8 m=8
 xc4 gate n4 sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mult=16 m=16
 
 * SWITCHES
-* 4 um per unit keeps each bit's Q near 60 at 433.92 MHz with the gate at
-* 1.8 V and the source at 0 V. Off, each unit adds a few fF of drain
-* junction in series with its capacitor, which sets code 0.
+* A 4 um switch measures 190 ohm on at tt and 255 ohm at ss_hot, with the
+* gate at the supply and the source at 0 V, so one unit has a Q of 30 at tt
+* and 20 at ss_hot at 433.92 MHz (switch bench). Off, each unit adds a few fF
+* of drain junction in series with its capacitor, which sets code 0.
 xs0 n0 t0 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs1 n1 t1 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xs2 n2 t2 source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
