@@ -4,7 +4,7 @@ SAMPLES := 100
 JOBS := 3
 MONTECARLO_BENCHES := rf pretrim p1db stability
 
-.PHONY: all venv run test check clean layout extract layout-png montecarlo touchstone datasheet
+.PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet drive-sweep
 
 all: check
 
@@ -66,6 +66,22 @@ extract: layout
 	signoff extract signoff/sf_buffer.toml -D follower_netlist= sf_buffer
 	python3 scripts/merge_fingers.py build/extracted/sf_buffer.spice build/extracted/sf_buffer_merged.spice
 
+# CORE WITHOUT THE MIM PLATE COUPLINGS
+# Not part of check. Magic counts metal4 over metal3 under each MIM, which the
+# kit's MIM model already holds, so the trim range and the rf rows are run
+# again on a copy without those couplings. The design is centred between the
+# two runs.
+CORNERS := tt ss_hot ss_cold ff_cold ss_hot_lowres
+
+uncoupled: venv extract
+	python3 scripts/uncouple_mim.py build/extracted/lna_core_merged.spice build/extracted/lna_core_uncoupled.spice
+	@status=0; \
+	for corner in $(CORNERS); do \
+		signoff sim signoff/soatune.toml pretrim rf --corner $$corner --samples 0 -j 1 \
+			-D core=lna_core_uncoupled --out build/uncoupled/$$corner || status=1; \
+	done; \
+	exit $$status
+
 # MISMATCH AT TYPICAL
 # Not part of check. The benches run one after another on JOBS cores each.
 # signoff sim exits 1 when a run fails or a sample misses, and the summary
@@ -113,6 +129,14 @@ datasheet: venv extract
 	signoff sim signoff/soatune.toml drift --samples 0 -j $(JOBS) --at temp=-40,27,85 --out build/datasheet/drift
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet/model/spec/model build/datasheet/drift/spec/drift
 	$(MAKE) layout-png
+
+# SUPPLY AND COMMON MODE UNDER DRIVE
+# The p1db bench at tt writes the supply current, the power and the output
+# common mode of every power step, from -40 dBm to past the 1 dB point.
+drive-sweep: venv extract
+	signoff sim signoff/soatune.toml p1db --corner tt --samples 0 -j 1 --out build/drive_sweep
+	mkdir -p build/datasheet
+	cp build/drive_sweep/spec/p1db/tt/drive_sweep.csv build/datasheet/drive_sweep_tt.csv
 
 clean:
 	rm -rf build
