@@ -2,7 +2,7 @@
 * As on the board, less the bond wires: vss is the ground, and the sources
 * return to it through 1 H so that the operating point is the board's.
 vdd vdd 0 {vdd}
-xiref vdd iref irefset iref_source
+xiref vdd iref irefset vdd iref_source
 iset irefset 0 50u
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 rt4 b4 t4 1k

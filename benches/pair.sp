@@ -3,6 +3,7 @@
 .include ../ip/input_pair.spice
 .include ../ip/trim_bank.spice
 .include ../ip/bias_mirror.spice
+.include ../ip/precharge.spice
 .include ../ip/sf_buffer.spice
 .include ../ip/lna_core.spice
 .include ../ip/lna.spice
@@ -11,7 +12,7 @@
 
 * SUPPLY AND REFERENCE
 vdd vddb 0 dc {vdd} ac 1
-xiref vddb irefb irefset iref_source
+xiref vddb irefb irefset vddb iref_source
 iset irefset 0 50u
 
 * TRIM CODE

@@ -3,6 +3,7 @@
 .include ../ip/input_pair.spice
 .include ../ip/trim_bank.spice
 .include ../ip/bias_mirror.spice
+.include ../ip/precharge.spice
 .include ../ip/sf_buffer.spice
 .include ../ip/lna_core.spice
 .include ../ip/lna.spice
@@ -12,7 +13,7 @@
 * SUPPLY AND REFERENCE
 * The reference rises with the supply, so the pin never takes 50 uA at 0 V.
 vdd vddb 0 pwl(0 0 1u {vdd})
-xiref vddb irefb irefset iref_source
+xiref vddb irefb irefset vddb iref_source
 iset irefset 0 pwl(0 0 1u 50u)
 
 * TRIM CODE

@@ -1,6 +1,6 @@
 * SUPPLY, REFERENCE AND TRIM
 vdd vddb 0 {vdd}
-xiref vddb irefb irefset iref_source
+xiref vddb irefb irefset vddb iref_source
 iset irefset 0 50u
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 

@@ -3,6 +3,7 @@
 .include ../ip/input_pair.spice
 .include ../ip/trim_bank.spice
 .include ../ip/bias_mirror.spice
+.include ../ip/precharge.spice
 .include ../ip/sf_buffer.spice
 .include ../ip/lna_core.spice
 .include ../ip/lna.spice
@@ -13,7 +14,7 @@
 
 * SUPPLY RAMP AND REFERENCE
 vdd vddb 0 pwl(0 0 5n 0 25n {vdd})
-xiref vddb irefb irefset iref_source
+xiref vddb irefb irefset vddb iref_source
 iset irefset 0 pwl(0 0 5n 0 25n 50u)
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}
 

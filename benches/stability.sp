@@ -3,6 +3,7 @@
 .include ../ip/input_pair.spice
 .include ../ip/trim_bank.spice
 .include ../ip/bias_mirror.spice
+.include ../ip/precharge.spice
 .include ../ip/sf_buffer.spice
 .include ../ip/lna_core.spice
 .include ../ip/lna.spice

@@ -75,8 +75,11 @@ vb0 b0 0 {level*(code-2*floor(code/2))}
 
 * REFERENCE CURRENT
 * A pfet_01v8 mirror (W/L 10/1) sources iref into the pin, as the receiver's
-* own bias block will. The bench sinks the set current from node set.
-.subckt iref_source vddb irefb set
+* own bias block will. The bench sinks the set current from node set. An nfet
+* in the output follows en, as the receiver switches its reference with the
+* amplifier. The pin sits near 0.7 V, so 4 um drops under 30 mV at 1.71 V.
+.subckt iref_source vddb irefb set en
 xmset set set vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmout irefb set vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmout drain set vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmenable irefb en drain 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends iref_source

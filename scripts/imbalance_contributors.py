@@ -28,9 +28,9 @@ GROUPS = {
     "cfix": {"input_pair": ["xcfixp", "xcfixn"]},
     "banks": {"trim_bank": None},
     "followers": {"sf_buffer": None},
-    "bias": {"bias_mirror": None},
+    "bias": {"bias_mirror": None, "precharge": None},
 }
-LEAVES = ["input_pair", "trim_bank", "bias_mirror", "sf_buffer"]
+LEAVES = ["input_pair", "trim_bank", "bias_mirror", "precharge", "sf_buffer"]
 TOTAL = "all"  # every device keeps its mismatch
 NONE = "none"  # every device loses it
 RUNS = [TOTAL, *GROUPS, NONE]
