@@ -31,19 +31,28 @@ xmswitchn inn run clampn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16
 xmtie inp run inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR
-* Two common-source copies of MB's density, one on the gate and one on the
-* bias, compare currents into a pfet mirror. A pfet pair would need about
-* 1.3 V of gate drive at ss and -40 C and cannot sit above a 0.75 V input on
-* 1.71 V. The second stage matches the mirror and the bias copy, so it
-* switches where the first stage balances. The gate side is 2.5% wider, which
-* trips about 1 mV below the bias and takes up the delay of the latch.
-xmgatein decision inp foot vss sky130_fd_pr__nfet_01v8 w=2.05 l=0.15 nf=1 ad=0.595 as=0.595 pd=4.68 ps=4.68
-xmbiasin sense iref foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two common-source nfets, one on the sensed gate and one on the bias, compare
+* currents into a pfet mirror. A pfet pair would need about 1.3 V of gate drive
+* at ss and -40 C and cannot sit above a 0.75 V input on 1.71 V. At 8 um by
+* 1 um the pair's offset is about 2.3 mV (sigma), where 2 um by 0.15 um gave
+* 19 mV, more than the drive's aim above the bias. The second stage matches
+* the mirror and the bias side, so it switches where the first stage
+* balances. The gate side is 2.5% wider, which trips about 1 mV below the bias
+* and takes up the delay of the latch.
+xmgatein decision sensed foot vss sky130_fd_pr__nfet_01v8 w=8.2 l=1 nf=1 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xmbiasin sense iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsense sense sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmmirror decision sense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstage trip decision vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmload trip iref foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload trip iref foot vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmfoot foot run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GATE SENSE
+* The pair's gate (about 70 fF) reaches the gate only through this switch,
+* so the gate carries under 1 fF of it once the drive stops. The sensed node
+* then rests on the bias, which leaves no voltage across the off switch.
+xmsample sensed run inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpark sensed runb iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Held low while the drive is stopped, so the latch never sets from a stale
 * level. The decision then rests high through the mirror with no current.
