@@ -26,9 +26,8 @@ def run_node(work):
 def settled_amplitude(work):
     """Output amplitude with en held high from the operating point, as the
     function bench takes it."""
-    rig.large_signal(work, "wakeup_settled", CODE, DRIVE_DBM)
-    data = measure.read_wrdata(work.folder / "large0", 2)
-    return measure.fundamental(data[:, 0], data[:, 1], trim.TARGET_HZ, rig.KEPT_PERIODS)
+    drive = rig.large_signal(work, "wakeup_settled", CODE, DRIVE_DBM)
+    return float(np.sqrt(2 * rig.LOAD_OHM * 1e-3 * 10 ** (drive.p_out_dbm[0] / 10)))
 
 
 def wake(work):
