@@ -2,6 +2,7 @@ import json
 import math
 import os
 import re
+from dataclasses import replace
 
 import numpy as np
 
@@ -231,6 +232,16 @@ def bank_block(work, op, bits, cfix):
     return off[:model.BITS], on[:model.BITS], c_fix
 
 
+def pad_block(work, op):
+    """Shunt capacitance of the pad on a gate pin and on a source pin."""
+    params = {"gate_pin_v": f"{op['inp']:.6f}", "source_pin_v": f"{op['srcp']:.6f}"}
+    deck = rig.write_deck(work, "pad", f"model pad block at {work.corner}", ["model_pad.cir"], params)
+    rig.simulate(work, deck, ["pad_admittance"])
+    values = rig.read_values(work.folder / "pad_admittance", 4)
+    gate_y, source_y = -(values[0] + 1j * values[1]), -(values[2] + 1j * values[3])
+    return gate_y.imag / OMEGA, source_y.imag / OMEGA
+
+
 # PARAMETERS
 
 def _branch(y, series=False):
@@ -294,6 +305,8 @@ def transistor_rf(work, code):
 def bench(work):
     board = model.Board.from_spice(rig.ROOT / "board/board.spice", os.environ.get("SIGNOFF_LG") or None)
     op, stage, bank_error_pct = parameters(work)
+    gate_pad_c, source_pad_c = pad_block(work, op)
+    board = replace(board, gate_pad_c=gate_pad_c, source_pad_c=source_pad_c)
 
     # Whole amplifier, every code
     pick = rig.sweep(work)
@@ -355,6 +368,8 @@ def bench(work):
     figure("r_load_ohm", stage.r_load)
     figure("follower_gain_db", 20 * math.log10(stage.follower_gain))
     figure("bank_block_error_pct", bank_error_pct)
+    figure("gate_pad_ff", 1e15 * gate_pad_c)
+    figure("source_pad_ff", 1e15 * source_pad_c)
 
     curves = {"transistors": {}, "model": {}}
     for code in range(trim.CODES):

@@ -101,8 +101,14 @@ def write_deck(work, name, title, bodies, params=None, texts=()):
             raise BenchError(f"{path}: file missing")
         if path.stem.lower() not in given:
             lines.append(f".include {path}")
-    # The gate coil moves only when a row asks for a detuned board.
+    # The gate coil moves only when a row asks for a detuned board. The
+    # source coil and the bond wires move only in the board variants of
+    # doc/crossings.rst, run by hand with --at ls=... or --at lbond=...
     lines.append(f".param lg={os.environ.get('SIGNOFF_LG') or '{lg_nominal}'}")
+    for name in ("ls", "lbond"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value:
+            lines.append(f".param {name}_nominal={value}")
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
     for body in bodies:

@@ -8,9 +8,10 @@ rloss mid b {2.72640e9*inductance/30}
 .ends coil
 
 * BOND WIRE AND PAD
+.param lbond_nominal=1.2n
 .subckt bond chip board substrate
 cpad chip substrate 0.3p
-lbond chip mid 1.2n
+lbond chip mid {lbond_nominal}
 rbond mid board 0.15
 .ends bond
 
@@ -32,7 +33,7 @@ cpadvdd chip vdd 198f
 cpadvss chip vss 212f
 xdvss vss chip sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102 rs_int=0
 xdvdd chip vdd sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102 rs_int=0
-lbond chip mid 1.2n
+lbond chip mid {lbond_nominal}
 rbond mid board 0.15
 .ends rf_bond
 
@@ -48,7 +49,8 @@ lesl mid2 b 0.4n
 * rfp and rfn face the DC blocks. The trim lines are driven through 1 kohm and
 * vss leaves the die on two bond wires. Board ground is node 0.
 .param lg_nominal=46.5n
-.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb en lg={lg_nominal} ls=6.2n
+.param ls_nominal=6.2n
+.subckt lna_board rfp rfn outp outn b4 b3 b2 b1 b0 irefb vddb en lg={lg_nominal} ls={ls_nominal}
 xdcp rfp gcp dcblock
 xdcn rfn gcn dcblock
 xlgp gcp gbp coil inductance={lg}

@@ -149,3 +149,79 @@ switch sources of bit 4 were left off srcp, and with 1.5 um switches srcp was sh
   switch, so other values break its wiring (R25).
 - Fix: none to the script yet. The planted fault uses Cfix, a 9 um slip for 19 um, which the script follows and
   which moves the resonance against code just as a bank slip would.
+
+Kit pad diodes drawing milliamps
+--------------------------------
+
+The kit's netlist of sky130_ef_io__analog_minesd_pad writes its two ESD diodes as area=5e+13 pj=1.02e+08. Included as
+written in the board model, the pair drew 12.7 mA at tt.
+
+- Cause: the values are in the pad layout's units, and the kit's scale turns them into diodes many orders of
+  magnitude too large.
+- Fix: the same diode models at 50 um2 and 102 um of perimeter stand in, read from the written values in pm. The pair
+  is then 79.5 fF at 0.68 V with 0.4 pA of leakage. The stand-in is written beside rf_bond in board/board.spice.
+
+Transient stalled on the pad diodes
+-----------------------------------
+
+With the stand-in diodes in place, the operating point at ss_hot settled after gmin stepping with 7 mA through a
+reverse-biased diode, and with the series resistance raised to 0.03 ohm the transient at tt stopped on a timestep
+too small.
+
+- Cause: the kit's 0.6 nohm series resistance leaves the diodes' inner node badly conditioned.
+- Fix: rs_int=0 drops the series resistance and its inner node. Both runs then complete, and the diodes carry
+  picoamps.
+
+Cfix fault no longer seen with the pads
+---------------------------------------
+
+The planted trim fault was a 9 um slip for the Cfix side. Once Cfix and the bank unit were centred again with the pads
+(16.8 um and 5.5 um), a small Cfix no longer moved code 31 past its limit: at 6.8 um code 31 still read 399.1 MHz at
+ff_cold, under the 400 MHz row.
+
+- Cause: with the pads' capacitance in the loop the bank sets most of the capacitance at code 31, and Cfix matters
+  little there.
+- Fix: the planted fault moved to the bank unit (tests/faults/unit_wrong_digit.patch), which code 31 does see.
+
+Precharge comparator offset larger than the drive's aim
+-------------------------------------------------------
+
+The first precharge comparator compared the gate with the bias on a 2 um by 0.15 um nfet pair, directly on the gate.
+Its offset came to about 19 mV (sigma), while the drive aims only 14 to 30 mV above the bias, so a part could end the
+precharge early or never trip.
+
+- Cause: a minimum-length pair, sized for speed and not for matching.
+- Fix: an 8 um by 1 um pair, about 2.3 mV (sigma). Its 70 fF gate reaches the RF gate only through a sample switch
+  that opens when the precharge ends, so the gate carries under 1 fF of it.
+
+Comparator output not held low
+------------------------------
+
+The comparator's second-stage load first shared the pair's switched tail. With the tail switch off, trip lost its path
+to vss, so the latch could see a stale level when en rose.
+
+- Cause: the load's source on the tail node instead of vss.
+- Fix: the load's source on vss, so trip is held low whether or not the tail conducts, and a preset device holds it
+  low while the drive is stopped.
+
+Wake-up bench lost its settled amplitude
+----------------------------------------
+
+After the power steps became one transient (R30), the wake-up bench failed at every corner: it read the settled output
+amplitude from a waveform file that the large-signal rig no longer writes.
+
+- Cause: the wake-up bench read the rig's output file directly, not its returned record.
+- Fix: it takes the output power of the drive record the rig returns, and converts it to an amplitude into the
+  100 ohm load.
+
+Model missing the pads
+----------------------
+
+Once the kit's pad was in the board model, the model's S11 minimum at code 0 read 541.7 MHz where the transistors gave
+517.3 MHz at tt on the schematic, a 4.7% error against the 2% row (``signoff sim signoff/soatune.toml model --corner
+tt --schematic``).
+
+- Cause: the model's board still read the bare 0.3 pF pad of the supply and trim pins, while each RF pin carries
+  about 490 fF of pad metal and ESD diodes.
+- Fix: the model bench simulates the pad of a gate pin and of a source pin at their own bias and gives the board those
+  capacitances (489 and 494 fF at tt). The same run then gives 0.09%.

@@ -76,7 +76,8 @@ class Board(_Checked):
     coil_q_hz: float
     bond_l: float
     bond_r: float
-    pad_c: float
+    gate_pad_c: float
+    source_pad_c: float
 
     def coil_r(self, inductance):
         return 2 * math.pi * self.coil_q_hz * inductance / self.coil_q
@@ -106,6 +107,16 @@ class Board(_Checked):
                 raise ModelError(f"{path}: default {parameter} missing in {subckt}")
             return found.group(1)
 
+        def value(text_value):
+            # A board value may name a global .param of the file, {name}.
+            named = re.fullmatch(r"\{\s*(\w+)\s*\}", text_value)
+            if not named:
+                return spice_number(text_value)
+            found = re.search(rf"^\.param\s+{named.group(1)}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+            if not found:
+                raise ModelError(f"{path}: .param {named.group(1)} missing")
+            return spice_number(found.group(1))
+
         loss = re.fullmatch(r"\{\s*([0-9.eE+-]+)\s*\*\s*inductance\s*/\s*([0-9.eE+-]+)\s*\}", element("coil", "rloss"))
         if not loss:
             raise ModelError(f"{path}: coil loss is not of the form {{K*inductance/Q}}")
@@ -113,16 +124,19 @@ class Board(_Checked):
         if not nominal:
             raise ModelError(f"{path}: .param lg_nominal missing")
         q = float(loss.group(2))
+        # The pad's metal alone. The ESD diodes depend on the pin's bias, and
+        # the model bench adds them from a simulation of the pad.
+        pad_metal = spice_number(element("rf_bond", "cpadvdd")) + spice_number(element("rf_bond", "cpadvss"))
         return cls(block_c=spice_number(element("dcblock", "cblock")),
                    block_esr=spice_number(element("dcblock", "resr")),
                    block_esl=spice_number(element("dcblock", "lesl")),
                    gate_l=spice_number(gate_l) if isinstance(gate_l, str) else (gate_l or spice_number(nominal.group(1))),
-                   source_l=spice_number(default("lna_board", "ls")),
+                   source_l=value(default("lna_board", "ls")),
                    coil_q=q,
                    coil_q_hz=float(loss.group(1)) / (2 * math.pi),
-                   bond_l=spice_number(element("bond", "lbond")),
-                   bond_r=spice_number(element("bond", "rbond")),
-                   pad_c=spice_number(element("bond", "cpad")))
+                   bond_l=value(element("rf_bond", "lbond")),
+                   bond_r=spice_number(element("rf_bond", "rbond")),
+                   gate_pad_c=pad_metal, source_pad_c=pad_metal)
 
     def gate_ladder(self, frequency):
         """Two-port from the source to the gate pin."""
@@ -130,12 +144,12 @@ class Board(_Checked):
         return (media.capacitor(self.block_c) ** media.resistor(self.block_esr) ** media.inductor(self.block_esl)
                 ** media.inductor(self.gate_l) ** media.resistor(self.coil_r(self.gate_l))
                 ** media.resistor(self.bond_r) ** media.inductor(self.bond_l)
-                ** media.shunt_capacitor(self.pad_c))
+                ** media.shunt_capacitor(self.gate_pad_c))
 
     def source_return(self, frequency):
         """Impedance from the source pin to ground."""
         media = skrf.media.DefinedGammaZ0(frequency, z0=SOURCE_OHM)
-        network = (media.shunt_capacitor(self.pad_c) ** media.inductor(self.bond_l) ** media.resistor(self.bond_r)
+        network = (media.shunt_capacitor(self.source_pad_c) ** media.inductor(self.bond_l) ** media.resistor(self.bond_r)
                    ** media.inductor(self.source_l) ** media.resistor(self.coil_r(self.source_l)) ** media.short())
         return network.z[:, 0, 0]
 

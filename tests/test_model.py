@@ -19,7 +19,8 @@ W0 = 2 * math.pi * F0
 
 def ideal_board(gate_l=40e-9, source_l=5e-9):
     return model.Board(block_c=1.0, block_esr=0.0, block_esl=0.0, gate_l=gate_l, source_l=source_l,
-                       coil_q=1e12, coil_q_hz=F0, bond_l=0.0, bond_r=0.0, pad_c=0.0)
+                       coil_q=1e12, coil_q_hz=F0, bond_l=0.0, bond_r=0.0, gate_pad_c=0.0,
+                       source_pad_c=0.0)
 
 
 def open_branch():
@@ -58,7 +59,8 @@ def test_board_reads_the_application_board():
     assert board.source_l == pytest.approx(6.2e-9)
     assert board.coil_q == pytest.approx(30)
     assert board.coil_q_hz == pytest.approx(433.92e6, rel=1e-4)
-    assert (board.bond_l, board.bond_r, board.pad_c) == pytest.approx((1.2e-9, 0.15, 0.3e-12))
+    assert (board.bond_l, board.bond_r) == pytest.approx((1.2e-9, 0.15))
+    assert (board.gate_pad_c, board.source_pad_c) == pytest.approx((410e-15, 410e-15))
     assert board.coil_r(46.5e-9) == pytest.approx(W0 * 46.5e-9 / 30, rel=1e-4)
 
 
@@ -66,7 +68,18 @@ def test_board_takes_a_detuned_gate_coil():
     assert model.Board.from_spice(BOARD_SPICE, "40.45n").gate_l == pytest.approx(40.45e-9)
 
 
-@pytest.mark.parametrize("cut", ["cpad chip substrate 0.3p\n", ".param lg_nominal=46.5n\n",
+def test_board_reads_its_named_coil_and_bond_values(tmp_path):
+    copy = tmp_path / "board.spice"
+    text = BOARD_SPICE.read_text()
+    for name, old, new in (("ls", "6.2n", "7.44n"), ("lbond", "1.2n", "1.8n")):
+        assert f".param {name}_nominal={old}\n" in text
+        text = text.replace(f".param {name}_nominal={old}\n", f".param {name}_nominal={new}\n")
+    copy.write_text(text)
+    board = model.Board.from_spice(copy)
+    assert (board.source_l, board.bond_l) == pytest.approx((7.44e-9, 1.8e-9))
+
+
+@pytest.mark.parametrize("cut", ["cpadvdd chip vdd 198f\n", ".param lg_nominal=46.5n\n",
                                  "rloss mid b {2.72640e9*inductance/30}\n"])
 def test_board_with_a_part_missing_fails(tmp_path, cut):
     copy = tmp_path / "board.spice"
@@ -150,7 +163,7 @@ def test_pad_moves_the_minimum_down():
     core = matched_core(board, 2.0e-12)
     freq = np.linspace(300e6, 700e6, 401)
     bare = model.s11_minimum_hz(core, board, 0, freq)
-    padded = model.s11_minimum_hz(core, replace(board, pad_c=0.3e-12), 0, freq)
+    padded = model.s11_minimum_hz(core, replace(board, gate_pad_c=0.3e-12), 0, freq)
     assert padded < 0.99 * bare
 
 
