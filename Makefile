@@ -4,7 +4,7 @@ SAMPLES := 100
 JOBS := 3
 MONTECARLO_BENCHES := rf pretrim p1db stability
 
-.PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet drive-sweep
+.PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet drive-sweep variants
 
 all: check
 
@@ -81,6 +81,18 @@ uncoupled: venv extract
 			-D core=lna_core_uncoupled --out build/uncoupled/$$corner || status=1; \
 	done; \
 	exit $$status
+
+# BOARD VARIANTS
+# Not part of check. The rf bench on boards that no row holds: the source
+# coil 20% off either way and the bond wires 50% longer, each with both
+# detuned gate coils (doc/crossings.rst).
+VARIANT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_lowres
+
+variants: venv extract
+	signoff sim signoff/soatune.toml rf --corner $(VARIANT_CORNERS) --samples 0 -j $(JOBS) \
+		--at lg=40.45n,53.96n --at ls=4.96n,7.44n --out build/variants/source_coil
+	signoff sim signoff/soatune.toml rf --corner $(VARIANT_CORNERS) --samples 0 -j $(JOBS) \
+		--at lg=40.45n,53.96n --at lbond=1.8n --out build/variants/bond_wire
 
 # MISMATCH AT TYPICAL
 # Not part of check. The benches run one after another on JOBS cores each.
