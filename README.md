@@ -30,7 +30,7 @@ One half is shown; the other is its mirror image. Parts left of the pins are boa
 | input_pair | ip/input_pair.spice | M1p and M1n (720 um each, two halves for the common centroid), Cfix, cascodes M2 (L = 0.25 um), loads of two res_high_po segments a side | yes, in lna_core |
 | trim_bank | ip/trim_bank.spice | 5 bits of 1 to 16 MIM units (5.3 um, about 59 fF) with series switches and held-off hold devices, one per side | yes, in lna_core |
 | bias_mirror | ip/bias_mirror.spice | MB with its M2R replica, the vcas diode, decoupling, 44 kohm gate chokes and the sink bias | yes, in lna_core |
-| sf_buffer | ip/sf_buffer.spice | followers M3, cascoded sinks M4 and M5, cross drive of each sink from the opposite drain | no |
+| sf_buffer | ip/sf_buffer.spice | followers M3, cascoded sinks M4 and M5, cross drive of each sink from the opposite drain | layout/sf_buffer.tcl |
 | lna_core | ip/lna_core.spice | the pair, both banks and the mirror | layout/lna_core.tcl |
 | lna | ip/lna.spice | lna_core and sf_buffer | no |
 
@@ -143,6 +143,42 @@ run).
   rising to the switches. Cfix sits outboard of each bank.
 - The loads are six res_high_po segments in one row (dummy, n, p, p, n, dummy), centred on the axis.
 - doc/lna_core_layout.png is made by `make layout-png` (scripts/layout_png.py).
+
+The follower is drawn by layout/sf_buffer.tcl and checked by `signoff run signoff/sf_buffer.toml`, which runs both
+DRC decks, LVS, extraction, the planted header fault and the locked row, the input P1dB of the whole amplifier with
+the follower drawn and extracted. It is 185.6 um by 54.6 um, 0.0101 mm2 (sf_buffer.area_um2 = 10139, the GDS
+bounding box).
+
+![sf_buffer](doc/sf_buffer_layout.png)
+
+- Each half is a column of rows on one centre: header M6, follower M3, cascode M5 and the sink M4 in two rows of
+  102 fingers. The n half is the mirror image of the p half about the axis.
+- Rows that share a net face each other across a metal2 sheet (hp, out, sp and vss), and metal3 straps join the
+  sink rows.
+- The cross-drive MIMs sit between the columns with their bottom plates (the sink gates) toward their own column.
+  The chokes lie between them, the damping resistors above, and the enable inverter on the axis. Each pull-down
+  sits at the outer end of its output track.
+- doc/sf_buffer_layout.png is made by `make layout-png`.
+
+We ran the p1db bench one corner at a time on the extracted follower:
+
+```
+signoff sim signoff/sf_buffer.toml p1db --corner CORNER --samples 0 -j 1
+```
+
+The core was simulated from its schematic in these runs, because its extraction waits for the en port of its drawn
+power-down devices.
+
+| Corner | Picked code | Small-signal gain (dB) | Input P1dB (dBm), at least -25 |
+|---|---|---|---|
+| tt | 13 | 16.03 | -8.9 |
+| ss_hot | 9 | 16.21 | -11.1 |
+| ss_cold | | | not measured, see below |
+| ff_cold | 18 | 16.07 | -7.3 |
+
+At ss_cold the transient stops at the step from -12 to -10 dBm on a timestep too small at the gate coil, whether
+the follower is drawn or its schematic. This is the bench's integration and not the layout. The same deck, run by
+hand with the trapezoidal damping at xmu=0.2 in place of 0.4, gives -12.0 dBm, and with Gear integration -12.8 dBm.
 
 ## Use
 
