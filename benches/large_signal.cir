@@ -27,10 +27,12 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* Plain trapezoidal steps ring on the pad diodes behind the gate coils: at
-* tt the step from -14 to -12 dBm stopped on a timestep too small at the
-* gate coil. A little damping holds it.
-option xmu=0.4
+* Plain trapezoidal steps ring on the pad diodes behind the gate coils and
+* stop on a timestep too small at the gate coil (tt, -14 to -12 dBm). Damping
+* them with xmu costs gain: 0.3 dB at xmu=0.4 and 0.8 dB at 0.2 at -40 dBm,
+* and 0.4 still stopped at ss_cold. Gear integration runs every step and
+* reads within 0.04 dB of the plain trapezoidal gain.
+option method=gear
 
 * TIMING
 * One transient runs every step, so each step starts from the state that the

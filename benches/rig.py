@@ -105,10 +105,10 @@ def write_deck(work, name, title, bodies, params=None, texts=()):
     # source coil and the bond wires move only in the board variants of
     # doc/crossings.rst, run by hand with --at ls=... or --at lbond=...
     lines.append(f".param lg={os.environ.get('SIGNOFF_LG') or '{lg_nominal}'}")
-    for name in ("ls", "lbond"):
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    for part in ("ls", "lbond"):
+        value = os.environ.get(f"SIGNOFF_{part.upper()}")
         if value:
-            lines.append(f".param {name}_nominal={value}")
+            lines.append(f".param {part}_nominal={value}")
     for key, value in (params or {}).items():
         lines.append(f".param {key}={value}")
     for body in bodies:

@@ -1,7 +1,6 @@
 * SUPPLY, REFERENCE AND TRIM
-* en and the board's reference rise together with a 1 ns edge.
+* en and the board's reference switch together. The bench gives en itself.
 vdd vddb 0 {vdd}
-ven en 0 pwl(0 0 {edge} 0 {edge + 1n} {vdd})
 xiref vddb irefb irefset en iref_source
 iset irefset 0 50u
 xtrim b4 b3 b2 b1 b0 trim_drive code={code} level={vdd}

@@ -13,17 +13,28 @@ xmrelease pbias run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 
 * GATE DRIVE
 * Each source gives twenty times the copy. The chokes pull iref down while the
 * gates are low, so the slew current is 180 to 290 uA a side over the corners
-* and the gate reaches its bias in 0.3 to 0.7 us. The clamp runs at about 2.5
-* times MB's finger current, so the drive aims 14 to 30 mV above the bias and
-* the comparator always trips. The switch is the only device of the drive on
+* and the gate reaches its bias in 0.3 to 0.7 us. The clamp runs at about 5
+* times MB's finger current, so the drive aims 38 mV (ff, -40 C, 1.71 V) to
+* 99 mV (ff, 85 C, 1.89 V) above the bias and the comparator always trips. At
+* half this density the aim fell to 6 mV at ff, -40 C, 1.71 V, and one seed
+* in ten never tripped. The switch is the only device of the drive on
 * the gate. Its low threshold keeps it on with the gate at 0.75 V and a 1.71 V
 * supply at ss and -40 C, where a standard 4 um nfet has 2 kohm.
 xmsourcep clampp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 xmsourcen clampn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
-xmclampp clampp clampp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=16 m=16
-xmclampn clampn clampn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=16 m=16
+xmclampp clampp clampp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=8 m=8
+xmclampn clampn clampn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=8 m=8
 xmswitchp inp run clampp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmswitchn inn run clampn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* GATE PULL-DOWNS
+* With en low the gates are emptied through the pins, about 20 ns into the
+* DC blocks, so a wake-up after 50 ns or more of power-down starts from vss
+* like the first. Without them the gates kept their charge for microseconds
+* while iref fell at once, and the comparator ended the next precharge at
+* its start.
+xmdownp inp enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdownn inn enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GATE TIE
 * Holds both gates together while the drive runs, so one comparator serves
@@ -55,7 +66,9 @@ xmsample sensed run inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmpark sensed runb iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Held low while the drive is stopped, so the latch never sets from a stale
-* level. The decision then rests high through the mirror with no current.
+* level. The decision is pulled high as well: at -40 C it otherwise stayed
+* low from the last precharge and set the latch at the next wake-up.
+xmrelax decision run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmpreset trip runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * LATCH

@@ -9,9 +9,10 @@ xm3n hn dn outn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd
 * HEADERS
 * With en low dp and dn rest at vdd through the loads, so M3 is fully on and
 * only a cut drain keeps it from fighting the pull-downs. 200 um drops about
-* 25 mV at 1.7 mA and stays under 0.3 V at the peak current near P1dB.
-xm6p hp enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=40 m=40
-xm6n hn enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=40 m=40
+* 25 mV at 1.7 mA and stays under 0.3 V at the peak current near P1dB. High
+* threshold, because standard pfets leak 5.2 uA each at ff, 85 C and 1.89 V.
+xm6p hp enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=40 m=40
+xm6n hn enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29 mult=40 m=40
 
 * PULL-DOWNS
 * Minimum devices hold the outputs at vss with en low. Off, each adds about
