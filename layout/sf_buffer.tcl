@@ -250,7 +250,7 @@ set x_bias_line 2.5
 
 foreach side {p n} sign {-1 1} {
     set xc [expr {$sign * $column_x}]
-    mos xm6$side pfet_01v8 $xc $y_header $finger_width $header_length $header_fingers
+    mos xm6$side pfet_01v8_hvt $xc $y_header $finger_width $header_length $header_fingers
     mos xm3$side nfet_01v8 $xc $y_follower $finger_width $follower_length $follower_fingers
     mos xm5$side nfet_01v8 $xc $y_cascode $finger_width $cascode_length $cascode_fingers
     mos xm4${side}a nfet_01v8 $xc $y_sink_high $finger_width $sink_length $sink_fingers
