@@ -215,6 +215,43 @@ that covers it in this project. Where coverage is still to come, the row says so
        amplifier at -40 and 85 C with that code.
      - Rows nf, s11_band and s21_trimmed_at_27c, on the nominal board and (_detuned) on both detuned boards, at every
        corner at -40 and 85 C, in signoff/soatune.toml.
+   * - R27
+     - inp, inn, srcp and srcn reached thin-oxide gates and MIM plates with no ESD path, and the pad model was a bare
+       0.3 pF. 100 fF of diode pair on each pin moved code 0 at ss_hot from 482.9 to 473.7 MHz.
+     - blocks integration
+     - The board's RF pads are the kit's analog pad (sky130_ef_io__analog_minesd_pad) with its metal (198 fF to the
+       supply, 212 fF to ground) and one ESD diode to each rail, written as a stand-in because the kit's netlist draws
+       12.7 mA as written (doc/failures.rst). Cfix (16.8 um) and the bank unit (5.5 um) were centred again, and the
+       model bench simulates the pad of each pin for the model's board.
+     - Every row of signoff/soatune.toml runs with the pads (board/board.spice), including fmin_code0 and fmin_code31
+       at every corner ({R27_FIGURES}).
+   * - R28
+     - The cross-driven sinks rectify, so supply power and output common mode follow the input level, while the power
+       row was quiescent.
+     - misleading figure, receiver budget
+     - Own rows at -25 dBm of input at the picked code, and a drive sweep from -40 dBm past P1dB.
+     - power_driven (at most 12 mW, tt) and out_cm_shift_driven (at most 50 mV, every corner) from the drive bench
+       ({R28_FIGURES}). ``make drive-sweep`` writes the sweep at tt that the datasheet gives.
+   * - R29
+     - Magic counts metal4 over metal3 under each MIM, which the kit's MIM model already holds (up to 173 fF a side),
+       so the extracted trim range reads low.
+     - hides margin
+     - scripts/uncouple_mim.py removes those couplings from a copy of the extraction, and ``make uncoupled`` runs
+       pretrim and rf on it at every corner. The design is centred between the two runs.
+     - tests/test_uncouple_mim.py, and both runs recorded in doc/crossings.rst ({R29_FIGURES}).
+   * - R30
+     - The p1db bench stopped after 120 periods while the sink gates settle with a time constant near 80 periods, so
+       the gain read 0.2 to 0.3 dB short.
+     - pessimistic figure
+     - One transient runs every power step, each from the state the one before left, and a step runs on in windows of
+       20 periods until the output swing moves less than 0.05 dB. The comment names the sink gates. The steps run
+       with Gear integration, since damped trapezoidal steps read up to 0.8 dB low (doc/failures.rst).
+     - The p1db, function and drive rows at every corner.
+   * - R31
+     - trim_bank.spice gave a unit Q near 60, while a 4 um switch measures 190 ohm at tt.
+     - misleading comment
+     - The switch bench measures the on-resistance and the unit's Q, and the comment and datasheet take them from it.
+     - The switch bench in signoff/soatune.toml ({R31_FIGURES}).
    * - R32
      - Bisection picks a wrong code silently. Files of codes 9 and 11 swapped gave code 11 where 10 is right, and a
        stuck trim bit passed in 3 of 10 cases (bit 3 stuck at 0 gave code 15), while the datasheet said a broken
@@ -235,3 +272,113 @@ that covers it in this project. Where coverage is still to come, the row says so
        with a message.
      - .ci/run runs make layout-png with the environment CI gives. tests/test_trim.py runs the installed command
        from another folder on .s2p files.
+   * - R34
+     - NF had the thinnest margin, 0.29 dB at ss_hot_lowres with the gate coil at 40.45 nH and the source coil at
+       7.44 nH, and the pads add loss at the gate.
+     - erodes margin
+     - Recorded on the repaired design with the pads. ``make variants`` runs rf with the source coil 20% off either
+       way and the bond wires 50% longer, each with both detuned gate coils, at every corner.
+     - doc/crossings.rst, board variants ({R34_FIGURES}).
+   * - R36
+     - Power-down could not hold the outputs at vss: with dp at vdd M3 is fully on against any output pull-down.
+     - blocks the mode
+     - A high-threshold pfet header in each follower drain, off with en low, dp and dn resting at vdd through RL, and
+       nfet pull-downs on the outputs.
+     - shutdown_current (tt) and shutdown_current_corners at every corner ({R36_FIGURES}), and the planted header
+       polarity fault, which shutdown_current catches.
+   * - R38
+     - A precharge from the 50 uA reference needed 2.7 us to slew 2 x 100 pF, and an RC timer spreads by 1.72 over
+       corners.
+     - costs the wake-up row
+     - ip/precharge.spice drives each gate from twenty times a copy of the reference until a comparator of the gate
+       with the iref node sets a latch. Both gates are tied while it runs.
+     - wakeup at every corner, which prints the precharge time and the gate's distance from its bias when it ends
+       ({R38_FIGURES}).
+
+Review of the power-down circuits
+---------------------------------
+
+The power-down and precharge circuits went to one reviewer, who had only the specification and the changed plan (the
+architecture's power-down section, the circuits and benches as built, and the first schematic results). The reviewer
+worked the cases in ngspice on copies of the circuits, with stand-ins for the input pair and the bank. We checked each
+fix in short ngspice trials on the schematic with the real pair and bank, one corner and one off time a run (scratch
+decks, not kept), and then with the benches named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The drive aimed only 6.1 mV above the bias at ff, -40 C, 1.71 V (14 to 30 mV was claimed), and over ten
+       mismatch seeds there one precharge never ended, leaving the gates tied with no gain.
+     - blocks the mode
+     - The clamp was halved to 8 fingers, so it runs at about 5 times MB's finger density. The aim is then 38 mV at
+       ff, -40 C, 1.71 V, 73 mV at tt and 99 mV at ff, 85 C, 1.89 V. All ten seeds at ff, -40 C, 1.71 V ended, and the
+       gate was within 6 mV of its bias 0.34 to 1.52 us after en rose.
+     - wakeup at every corner. The mismatch trials are not a row.
+   * - P2
+     - After a completed wake-up, a power-down of 0.12 us to several us skipped the next precharge. The gates kept
+       their charge on the DC blocks while iref fell at once, so the comparator tripped at the start and the gates
+       crept back through the chokes (4.9 us after 100 ns off at tt). At -40 C the comparator's output also stayed low
+       from the last precharge and set the latch at once, even after 3 us off.
+     - blocks the mode
+     - Gate pull-downs (4 um nfets on enb) empty the gates in about 20 ns, and a pfet holds the comparator's output
+       high while the drive is stopped. The re-wake then takes 0.21 to 0.62 us after 50 ns, 100 ns and 3 us off at
+       tt, ss -40 C 1.71 V, ss 85 C 1.71 V, ff -40 C 1.71 V and ff 85 C 1.89 V.
+     - wakeup_again (own row, at most 5 us every corner): en low for 100 ns and for 1 us after a full wake-up
+       ({P2_FIGURES}).
+   * - P3
+     - Pulses of en low shorter than about 30 ns still end the next precharge early: after 3 and 10 ns off the gate
+       is left 12 to 42 mV from its bias at tt, and the gain takes longer than 5 us to return.
+     - costs the wake-up row for short pulses
+     - Not fixed. The datasheet asks for en to stay low for at least 100 ns, which every trial above meets. A filter
+       on en would move the problem to pulses just longer than its delay.
+     - Not covered by a row. Written in the datasheet's pin table.
+   * - P4
+     - The headers leaked 5.2 uA each with en low at ff, 85 C, 1.89 V, 10.6 uA in all against the 10 uA row.
+     - costs a row at a crossing
+     - High-threshold pfets (pfet_01v8_hvt, same size) for both headers, drawn as such. The supply current with en low
+       there is 0.146 uA (``signoff sim signoff/soatune.toml shutdown --corner ff_cold --at temp=85 --schematic``).
+     - shutdown_current_corners at every corner. ff at 85 C is not a configured corner.
+   * - P5
+     - A reference that ramps over 2 us ends the precharge while the iref node is still 12 mV short, and the gate is
+       within 6 mV only 4.81 us after en.
+     - erodes margin
+     - The datasheet asks for iref to be on within 1 us of en rising. Not simulated again after the fixes.
+     - Not covered by a row.
+   * - P6
+     - The comparator's offset at the end of the precharge, with its 2 um by 0.5 um pfet mirror included, is about
+       4.5 mV (sigma) at tt, against 2.3 mV for the pair alone. Two seeds in ten ended 8 to 9 mV below the bias.
+     - erodes margin
+     - Not changed. An end 9 mV low costs about 1.3 us more on the chokes, inside the 5 us row.
+     - Not covered by a mismatch row.
+   * - P7
+     - With the reference left on and en low, the iref pull-down sinks the whole 50 uA.
+     - costs a row if the bias block is late
+     - The datasheet states that iref must be off with en low. The shutdown row counts the board's reference, which
+       follows en.
+     - shutdown_current, with the board's switched reference.
+   * - P8
+     - The wake-up bench took its settled amplitude from another deck and only printed a line when the gain had not
+       settled, so it reported about 7 us as a time.
+     - misleading figure
+     - The bench takes the settled amplitude from the end of its own run, checks it against the end of every wake-up
+       within 0.15 dB, and fails naming the wake-up whose gain is still outside 0.5 dB at the end of its 5.5 us.
+     - wakeup and wakeup_again at every corner.
+   * - P9
+     - The shutdown bench starts from the powered-down operating point, so it never passes through en falling.
+     - misleading figure
+     - Tried: the same bench started powered up with en falling at 1 us. Four microseconds later the nanoampere
+       current still moved by 2.4 nA between halves of the last 2 us, because the board's DC blocks and the chip's
+       decoupling discharge slowly, so that version cannot decide the row. The bench still starts powered down.
+     - Open. The falling edge is exercised by wakeup_again.
+   * - P10
+     - The wake-up row asks for a wake-up from power-down in low gain as well, and lna has no low_gain pin yet.
+     - costs a row (cannot be shown)
+     - The gain step comes with its own issue.
+     - Open, under gain_step in signoff/pending.
