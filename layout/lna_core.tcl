@@ -142,10 +142,10 @@ proc dummy_block {name} {
     return [list [expr {$x - $h}] [expr {$x + $h}]]
 }
 
-# Substrate tap strip on metal1, centred on yc
-proc tap {x1 x2 yc} {
-    rect psd [expr {$x1 - 0.12}] [expr {$yc - 0.145}] [expr {$x2 + 0.12}] [expr {$yc + 0.145}]
-    rect psc $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+# Tap strip on metal1, centred on yc, to the substrate or to an nwell
+proc tap {x1 x2 yc {diff psd} {contact psc}} {
+    rect $diff [expr {$x1 - 0.12}] [expr {$yc - 0.145}] [expr {$x2 + 0.12}] [expr {$yc + 0.145}]
+    rect $contact $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
     rect li [expr {$x1 - 0.08}] [expr {$yc - 0.085}] [expr {$x2 + 0.08}] [expr {$yc + 0.085}]
     rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
     rect m1 [expr {$x1 - 0.06}] [expr {$yc - 0.2}] [expr {$x2 + 0.06}] [expr {$yc + 0.2}]
@@ -218,7 +218,7 @@ set y_switch [expr {$t_top - 4.0 - $switch_width / 2.0 - 0.76}]
 set y_tap_switch [expr {$y_switch - $switch_width / 2.0 - 1.06}]
 set row_pitch 6.6
 set column_pitch 7.6
-set bit_space 0.8
+set bit_space 0.9         ;# keeps the plate 1.34 um from the next bit's bottom plate (capm.11)
 set switch_tie [expr {$switch_width / 2.0 - 1.0}]
 set y_unit0 [expr {$y_tap_switch - 0.2 - 0.3 - $unit_size / 2.0 - 0.2}]
 
@@ -328,7 +328,9 @@ for {set i 0} {$i < $load_count} {incr i} {
     set res(xrl$i) [list [expr {($i - ($load_count - 1) / 2.0) * $load_pitch}] $y_load $load_length]
 }
 
-set x_rc [expr {$load_edge + 3.0}]
+# xrc stands beside ccas, so the precharge has the space above the loads. Its
+# bottom head is vcas and its top head takes the header.
+set x_rc [expr {($x_nb + $x_pb) / 2.0 + 2.0}]
 set y_rc [expr {$y_load + $load_length / 2.0 + 2.0 + $rc_length / 2.0}]
 resistor xrc sky130_fd_pr__res_high_po_0p35 $x_rc $y_rc $choke_width $rc_length
 
@@ -635,9 +637,8 @@ for {set i 0} {$i < $load_count} {incr i} {
 }
 lassign $res(xrl1) x_left
 lassign [head xrl1 top] v1 v2
-rect m3 [expr {$x_left - 2.9}] [expr {$v1 - 0.06}] [expr {$x_rc + 0.4}] [expr {$v2 + 0.06}]
-lassign [head xrc bottom] b1 b2
-stack 1 3 [expr {$x_rc - 0.2}] [expr {max($b1, $v1)}] [expr {$x_rc + 0.2}] [expr {min($b2, $v2)}]
+set vdd_end [expr {$load_edge + 1.8}]
+rect m3 [expr {$x_left - 2.9}] [expr {$v1 - 0.06}] $vdd_end [expr {$v2 + 0.06}]
 
 # iref bus across the top, fed up the middle of the load array
 set bus_lo [expr {$y_rc + $rc_length / 2.0 + 2.5}]
@@ -685,15 +686,18 @@ rect via1 [expr {$xm - 0.775}] [expr {$ym - 0.13}] [expr {$xm - 0.515}] [expr {$
 rect m2 [expr {$xm - 0.87}] [expr {$y_tap_row2 - 0.2}] [expr {$xm - 0.42}] [expr {$ym + 0.23}]
 via 1 [expr {$xm - 0.8}] [expr {$y_tap_row2 - 0.13}] [expr {$xm - 0.5}] [expr {$y_tap_row2 + 0.13}]
 
-# vcas: the cascode ring, Mc, ccas's top plate and xrc's top head
+# vcas: the cascode ring, Mc, ccas's top plate and xrc's bottom head
 rect m2 [expr {$x_vcas - 0.31}] [expr {$y2 + $strap_lo + 0.02}] [expr {$x_vcas + 0.31}] [expr {$ym + 1.0}]
 stack 2 4 [expr {$x_vcas - 0.25}] [expr {$ym + 0.4}] [expr {$x_vcas + 0.25}] [expr {$ym + 0.9}]
 lassign [mim_top xccas] tx1 ty1 tx2 ty2
-rect m4 [expr {$x_vcas - 0.31}] [expr {$ym + 0.34}] [expr {$tx1 + 0.5}] [expr {$ym + 0.96}]
+set y_vcas [expr {$ym + 0.34}]
+rect m4 [expr {$x_vcas - 0.31}] $y_vcas [expr {$tx1 + 0.5}] [expr {$ym + 0.96}]
+lassign [head xrc bottom] b1 b2
+stack 1 4 [expr {$x_rc - 0.2}] $b1 [expr {$x_rc + 0.2}] $b2
+rect m4 [expr {$x_rc - 0.26}] $y_vcas [expr {$x_rc + 0.26}] [expr {$b2 + 0.06}]
 lassign [head xrc top] t1 t2
 stack 1 4 [expr {$x_rc - 0.2}] $t1 [expr {$x_rc + 0.2}] $t2
-rect m4 [expr {$x_rc - 0.26}] [expr {$t1 - 0.06}] [expr {$tx1 + 2.0}] [expr {$t2 + 0.06}]
-rect m4 [expr {$tx1 + 0.5}] [expr {$ty2 - 0.5}] [expr {$tx1 + 2.0}] [expr {$t2 + 0.06}]
+set y_top_head [expr {$t2 + 0.06}]
 
 # Decap bottom plates to the nearest tap strip
 proc vss_tab {name x target} {
@@ -706,6 +710,357 @@ proc vss_tab {name x target} {
 vss_tab xcbias [expr {1.0 - $bias_edge}] $y_tap_top
 vss_tab xccas [expr {$ccas_left + $ccas_size + 0.86}] $y_tap_top
 vss_tab xcsink [expr {$csink_left + 1.0}] $y_tap_row2
+
+# POWER DOWN AND PRECHARGE
+# The enable inverter, the header, the pull-downs and the precharge fill the
+# space above the loads, the pfet row running on over csink. Each terminal
+# leaves its device in metal2 for a band of metal3 tracks, upward from an
+# nfet row and downward from the pfet row, and the supply side goes to the tap
+# strip on the other side. Nets that meet in more than one band are joined by
+# metal4 spines. The gates are reached by two metal4 risers from the trunks,
+# clear of the cascodes' metal.
+set pd_gap 0.5
+set pd_pitch 0.8
+set x_inp_riser -2.7
+set x_inn_riser 2.7
+set x_vdd_spine [expr {$vdd_end - 0.4}]
+set x_vsink_exit -16.9
+set x_pd_left -17.1
+
+proc pd_outer {length fingers} {
+    return [expr {$fingers * [pitch $length] / 2.0 + 0.9}]
+}
+
+# Devices side by side from x0, in direction dir; a device is
+# {name device w l nf source gate drain gate_side}
+proc pd_pack {row x0 dir devices} {
+    global pd_dev pd_row pd_gap
+    set x $x0
+    foreach spec $devices {
+        lassign $spec name device w l nf source gate drain side
+        set outer [pd_outer $l $nf]
+        set xc [ongrid [expr {$x + $dir * $outer}]]
+        set pd_dev($name) [list $row $device $w $l $nf $source $gate $drain $side $xc]
+        lappend pd_row($row) $name
+        set x [expr {$xc + $dir * ($outer + $pd_gap)}]
+    }
+}
+
+# ROWS
+# Gate bars face the axis on the n side. The comparator pair stands side by
+# side in one orientation, beside the load that copies its bias side.
+pd_pack n1 -1.3 -1 {
+    {xmtie nfet_01v8_lvt 1 0.15 1 inn run inp -1}
+    {xmswitchp nfet_01v8_lvt 4 0.15 1 clampp run inp -1}
+    {xmclampp nfet_01v8 5 0.15 16 vss clampp clampp -1}
+}
+pd_pack n1 1.3 1 {
+    {xmsample nfet_01v8 1 0.15 1 inp run sensed 1}
+    {xmswitchn nfet_01v8_lvt 4 0.15 1 clampn run inn 1}
+    {xmclampn nfet_01v8 5 0.15 16 vss clampn clampn 1}
+    {xmcopy nfet_01v8 5 0.15 2 vss iref copy -1}
+    {xmgate nfet_01v8 1 0.15 1 copy run pbias -1}
+    {xmload nfet_01v8 8 1 1 vss iref trip -1}
+    {xmbiasin nfet_01v8 8 1 1 foot iref sense -1}
+    {xmgatein nfet_01v8 8.2 1 1 foot sensed decision -1}
+    {xmfoot nfet_01v8 1 0.15 1 vss run foot -1}
+}
+pd_pack n2 -1.3 -1 {
+    {xmrunn2 nfet_01v8 0.42 0.15 1 vss enb run -1}
+    {xmreset nfet_01v8 0.42 0.15 1 vss enb done -1}
+    {xmen nfet_01v8 0.5 0.15 1 vss en enb -1}
+    {xmdi nfet_01v8 1 0.15 1 vss enb iref -1}
+    {xmds nfet_01v8 1 0.15 1 vss enb vsink -1}
+}
+pd_pack n2 1.3 1 {
+    {xmrunn1 nfet_01v8 0.42 0.15 1 vss done run -1}
+    {xmrunbn nfet_01v8 0.42 0.15 1 vss run runb -1}
+    {xmpark nfet_01v8 0.42 0.15 1 iref runb sensed -1}
+    {xmpreset nfet_01v8 0.42 0.15 1 vss runb trip -1}
+    {xmset nfet_01v8 1 0.15 1 vss trip doneb -1}
+    {xmflipn nfet_01v8 0.42 0.15 1 vss done doneb -1}
+    {xmkeepn nfet_01v8 0.42 0.15 1 vss doneb done -1}
+    {xmdc nfet_01v8 1 0.15 1 vss enb vcas -1}
+}
+pd_pack p1 -1.3 -1 {
+    {xmsourcep pfet_01v8 4 0.5 10 vdd pbias clampp -1}
+    {xmrelease pfet_01v8 0.42 0.15 1 vdd run pbias -1}
+    {xmdiode pfet_01v8 2 0.5 1 vdd pbias pbias -1}
+    {xmsense pfet_01v8 2 0.5 1 vdd sense sense -1}
+    {xmmirror pfet_01v8 2 0.5 1 vdd sense decision -1}
+    {xmstage pfet_01v8 2 0.5 1 vdd decision trip -1}
+    {xmkeepp pfet_01v8 0.42 1 1 vdd doneb done -1}
+    {xmflipp pfet_01v8 0.42 1 1 vdd done doneb -1}
+    {xmrunp2 pfet_01v8 1 0.15 1 middle done run -1}
+    {xmrunp1 pfet_01v8 1 0.15 1 vdd enb middle -1}
+}
+pd_pack p1 1.3 1 {
+    {xmsourcen pfet_01v8 4 0.5 10 vdd pbias clampn 1}
+    {xmrunbp pfet_01v8 0.42 0.15 1 vdd run runb -1}
+    {xmei pfet_01v8 1 0.15 1 vdd en enb -1}
+    {xmhc pfet_01v8 4 0.15 1 vdd enb top -1}
+}
+
+# Band, supply and the side the band lies on, by row
+array set pd_band {n1 1 n2 2 p1 3}
+array set pd_supply {n1 vss n2 vss p1 vdd}
+array set pd_dir {n1 1 n2 1 p1 -1}
+
+# EXITS
+# Terminals that go to the band, as {net x}
+proc pd_exits {name} {
+    global pd_dev pd_supply
+    lassign $pd_dev($name) row device w l nf source gate drain side xc
+    set half [expr {$nf * [pitch $l] / 2.0}]
+    set exits [list [list $gate [expr {$xc + $side * ($half + 0.6)}]]]
+    if {$nf == 1} {
+        set p [pitch $l]
+        lappend exits [list $drain [expr {$xc - $side * $p / 2.0}]]
+        if {$source ne $pd_supply($row)} {
+            lappend exits [list $source [expr {$xc + $side * $p / 2.0}]]
+        }
+    } else {
+        lappend exits [list $drain $xc]
+    }
+    return $exits
+}
+
+# Nets reached from outside the bands, and the x each track must reach
+array set pd_reach [list inp $x_inp_riser inn $x_inn_riser iref 0 vcas $x_rc top $x_rc \
+    vsink $x_vsink_exit]
+
+foreach row {n1 n2 p1} {
+    foreach name $pd_row($row) {
+        foreach exit [pd_exits $name] {
+            lassign $exit net x
+            lappend pd_x($pd_band($row),$net) $x
+            lappend pd_all($net) $x
+            set pd_in($net,$pd_band($row)) 1
+        }
+    }
+}
+
+# SPINES
+# A net in two or more bands, or en, which goes on to its pin, gets a spine
+# at the free slot nearest the mean of its terminals.
+set slots {}
+for {set x -15.6} {$x < 39.3} {set x [expr {$x + $pd_pitch}]} {
+    set x [ongrid $x]
+    if {abs($x - $x_inp_riser) < 0.8 || abs($x - $x_inn_riser) < 0.8 ||
+        abs($x - $x_vdd_spine) < 0.8} {
+        continue
+    }
+    lappend slots $x
+}
+foreach net [lsort [array names pd_all]] {
+    set bands [llength [array names pd_in $net,*]]
+    if {[info exists pd_reach($net)] || ($bands < 2 && $net ne "en")} {
+        continue
+    }
+    set mean [expr {[tcl::mathop::+ {*}$pd_all($net)] / [llength $pd_all($net)]}]
+    set best {}
+    foreach slot $slots {
+        if {$best eq {} || abs($slot - $mean) < abs($best - $mean)} {
+            set best $slot
+        }
+    }
+    set spine($net) $best
+    set slots [lsearch -all -inline -not -exact $slots $best]
+}
+
+# TRACKS
+# Left-edge packing: a track takes the next net that starts clear of the
+# last one on it.
+foreach band {1 2 3} {
+    set spans {}
+    foreach key [array names pd_x $band,*] {
+        set net [lindex [split $key ,] 1]
+        set xs $pd_x($key)
+        if {[info exists spine($net)]} {lappend xs $spine($net)}
+        if {[info exists pd_reach($net)]} {lappend xs $pd_reach($net)}
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x1 x2
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + $pd_pitch > $x1} {
+            incr index
+        }
+        if {$index == [llength $ends]} {lappend ends $x2} else {lset ends $index $x2}
+        set pd_track($band,$net) [list $index $x1 $x2]
+    }
+    set pd_tracks($band) [llength $ends]
+}
+
+# HEIGHTS
+proc pd_height {row} {
+    global pd_row pd_dev
+    set height 0
+    foreach name $pd_row($row) {
+        set height [expr {max($height, [lindex $pd_dev($name) 2])}]
+    }
+    return $height
+}
+set y_t0 27.0
+set pd_base(n1) [expr {$y_t0 + 1.0}]
+set pd_first(1) [expr {$pd_base(n1) + [pd_height n1] + 1.0}]
+set y_t1 [expr {$pd_first(1) + ($pd_tracks(1) - 1) * $pd_pitch + 0.75}]
+set pd_base(n2) [expr {$y_t1 + 1.0}]
+set pd_first(2) [expr {$pd_base(n2) + [pd_height n2] + 1.0}]
+# The pfet band runs over csink and keeps clear of its plate (capm.11)
+lassign $caps(xcsink) cx cy size
+set pd_first(3) [expr {max($pd_first(2) + $pd_tracks(2) * $pd_pitch, $cy + $size / 2.0 + 1.6)}]
+set pd_base(p1) [expr {$pd_first(3) + ($pd_tracks(3) - 1) * $pd_pitch + 1.0}]
+set y_ntap [expr {$pd_base(p1) + [pd_height p1] + 1.06}]
+array set pd_tap [list n1 $y_t0 n2 $y_t1 p1 $y_ntap]
+
+proc track_y {band net} {
+    global pd_first pd_pitch pd_track
+    return [expr {$pd_first($band) + [lindex $pd_track($band,$net) 0] * $pd_pitch}]
+}
+
+# DEVICES
+foreach row {n1 n2 p1} {
+    set band $pd_band($row)
+    set yt $pd_tap($row)
+    foreach name $pd_row($row) {
+        lassign $pd_dev($name) row device w l nf source gate drain side xc
+        set yc [ongrid [expr {$pd_base($row) + $w / 2.0}]]
+        place $name sky130_fd_pr__$device $xc $yc w $w l $l nf $nf guard 0
+        set dev($name) [dict create x $xc y $yc w $w l $l nf $nf p [pitch $l]]
+        ring $name 0.6
+        set half [half $name]
+
+        # Gate through a via on its bar
+        set xg [expr {$xc + $side * ($half + 0.6)}]
+        via 1 [expr {$xg - 0.13}] [expr {$yc - 0.13}] [expr {$xg + 0.13}] [expr {$yc + 0.13}]
+        set ends [list [list $gate $xg 0.13 $yc]]
+
+        if {$nf == 1} {
+            foreach net [list $source $drain] i [expr {$side < 0 ? {0 1} : {1 0}}] {
+                set xs [stripe $name $i]
+                rect m1 [expr {$xs - 0.13}] [expr {$yc - 0.22}] [expr {$xs + 0.13}] [expr {$yc + 0.22}]
+                rect via1 [expr {$xs - 0.13}] [expr {$yc - 0.13}] [expr {$xs + 0.13}] [expr {$yc + 0.13}]
+                rect m2 [expr {$xs - 0.13}] [expr {$yc - 0.22}] [expr {$xs + 0.13}] [expr {$yc + 0.22}]
+                if {$net eq $pd_supply($row)} {
+                    rect m2 [expr {$xs - 0.13}] [expr {min($yc, $yt) - 0.2}] \
+                        [expr {$xs + 0.13}] [expr {max($yc, $yt) + 0.2}]
+                    rect via1 [expr {$xs - 0.13}] [expr {$yt - 0.13}] [expr {$xs + 0.13}] [expr {$yt + 0.13}]
+                } else {
+                    lappend ends [list $net $xs 0.13 $yc]
+                }
+            }
+        } else {
+            # Source plate on the supply side, drain plate on the band side
+            set dir $pd_dir($row)
+            set inner [expr {$yc - $dir * 0.35}]
+            set outer [expr {$yc - $dir * ($w / 2.0 - 0.2)}]
+            tie $name 0 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]
+            rect m2 [expr {$xc - $half - 0.13}] [expr {min($inner, $yt) - 0.2}] \
+                [expr {$xc + $half + 0.13}] [expr {max($inner, $yt) + 0.2}]
+            rect via1 [expr {$xc - $half}] [expr {$yt - 0.13}] [expr {$xc + $half}] [expr {$yt + 0.13}]
+            set inner [expr {$yc + $dir * 0.35}]
+            set outer [expr {$yc + $dir * ($w / 2.0 - 0.2)}]
+            tie $name 1 [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]
+            rect m2 [expr {$xc - $half - 0.13}] [expr {min($inner, $outer) - 0.05}] \
+                [expr {$xc + $half + 0.13}] [expr {max($inner, $outer) + 0.05}]
+            lappend ends [list $drain $xc 0.21 $inner]
+        }
+
+        # Metal2 from each terminal to its track
+        foreach end $ends {
+            lassign $end net x width y
+            set ty [track_y $band $net]
+            rect m2 [expr {$x - $width}] [expr {min($y, $ty)}] [expr {$x + $width}] [expr {max($y, $ty)}]
+            via 2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        }
+    }
+}
+
+# Tracks, and spines with a via at each of their tracks
+foreach key [array names pd_track] {
+    lassign [split $key ,] band net
+    lassign $pd_track($key) index x1 x2
+    set ty [track_y $band $net]
+    rect m3 [expr {$x1 - 0.21}] [expr {$ty - 0.21}] [expr {$x2 + 0.21}] [expr {$ty + 0.21}]
+    lappend pd_ys($net) $ty
+}
+proc spine_via {x y} {
+    via 3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+foreach net [array names spine] {
+    set x $spine($net)
+    set ys $pd_ys($net)
+    if {$net eq "en"} {lappend ys [expr {$bus_hi - 0.22}]}
+    rect m4 [expr {$x - 0.21}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
+        [expr {$x + 0.21}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
+    foreach y $pd_ys($net) {spine_via $x $y}
+}
+
+# TAPS AND WELL
+set pd_right [expr {$x_vdd_spine + 0.5}]
+foreach row {n1 n2} {
+    set x2 -1e9
+    foreach name $pd_row($row) {
+        set x2 [expr {max($x2, [field $name x] + [half $name] + 0.9)}]
+    }
+    tap [expr {$x_pd_left + 0.06}] $x2 $pd_tap($row)
+}
+rect m1 $x_pd_left [expr {$y_t0 - 0.2}] [expr {$x_pd_left + 0.4}] [expr {$y_t1 + 0.2}]
+foreach i [list 0 [expr {$load_count - 1}]] {
+    set x [lindex $res(xrl$i) 0]
+    lassign [head xrl$i top] t1 t2
+    rect m1 [expr {$x - $head_half}] $t2 [expr {$x + $head_half}] $y_t0
+}
+set p1_left 1e9
+foreach name $pd_row(p1) {
+    set p1_left [expr {min($p1_left, [field $name x] - [half $name] - 0.9)}]
+}
+tap $p1_left $pd_right $y_ntap nsd nsc
+rect nwell [expr {$p1_left - 0.5}] [expr {$pd_base(p1) - 0.9}] [expr {$pd_right + 0.5}] [expr {$y_ntap + 0.5}]
+
+# vdd spine from the vdd bar to the nwell tap
+spine_via $x_vdd_spine [expr {($v1 + $v2) / 2.0}]
+rect m4 [expr {$x_vdd_spine - 0.21}] [expr {$v1 - 0.06}] [expr {$x_vdd_spine + 0.21}] $y_ntap
+stack 1 4 [expr {$x_vdd_spine - 0.2}] [expr {$y_ntap - 0.2}] [expr {$x_vdd_spine + 0.2}] [expr {$y_ntap + 0.2}]
+
+# OUTSIDE NETS
+# Gate risers from the trunks
+foreach net {inp inn} x [list $x_inp_riser $x_inn_riser] trunk [list $inp_trunk $inn_trunk] {
+    lassign $trunk y1 y2
+    stack 1 4 [expr {$x - 0.2}] [expr {$y1 + 0.04}] [expr {$x + 0.2}] [expr {$y2 - 0.04}]
+    set ty [track_y 1 $net]
+    rect m4 [expr {$x - 0.21}] $y1 [expr {$x + 0.21}] [expr {$ty + 0.22}]
+    spine_via $x $ty
+}
+
+# iref onto the column up the axis
+foreach band {1 2 3} {
+    if {[info exists pd_track($band,iref)]} {
+        set ty [track_y $band iref]
+        via 2 -0.15 [expr {$ty - 0.15}] 0.15 [expr {$ty + 0.15}]
+    }
+}
+
+# vcas and the header's drain on the heads of xrc
+set ty [track_y 2 vcas]
+rect m4 [expr {$x_rc - 0.21}] $y_vcas [expr {$x_rc + 0.21}] [expr {$ty + 0.22}]
+spine_via $x_rc $ty
+set ty [track_y 3 top]
+rect m4 [expr {$x_rc - 0.21}] [expr {$ty - 0.22}] [expr {$x_rc + 0.21}] $y_top_head
+spine_via $x_rc $ty
+
+# vsink over the top of csink and down onto its top plate
+set ty [track_y 2 vsink]
+spine_via $x_vsink_exit $ty
+lassign [mim_top xcsink] tx1 ty1 tx2 ty2
+set y_over [expr {[lindex [mim_bottom xcsink] 3] + 0.9}]
+set x_drop [expr {$tx2 - 1.5}]
+rect m4 [expr {$x_vsink_exit - 0.21}] [expr {min($ty, $y_over) - 0.22}] \
+    [expr {$x_vsink_exit + 0.21}] [expr {max($ty, $y_over) + 0.22}]
+rect m4 [expr {$x_drop - 0.21}] [expr {$y_over - 0.22}] [expr {$x_vsink_exit + 0.21}] [expr {$y_over + 0.22}]
+rect m4 [expr {$x_drop - 0.21}] [expr {$ty2 - 0.5}] [expr {$x_drop + 0.21}] [expr {$y_over + 0.22}]
 
 # PORTS
 proc pin {name layer x1 y1 x2 y2} {
@@ -735,6 +1090,7 @@ foreach bit {4 3 2 1 0} {
 pin_on iref m3 -20.0 [list $bus_lo $bus_hi]
 pin_on vdd m3 0 [list [expr {$v1 - 0.06}] [expr {$v2 + 0.06}]]
 pin_on vss m1 0 [list [expr {$y_tap_bottom - 0.2}] [expr {$y_tap_bottom + 0.2}]]
+pin en m4 [expr {$spine(en) - 0.21}] $bus_lo [expr {$spine(en) + 0.21}] $bus_hi
 tag x m2 -0.5 [expr {$y_tap_top - 0.3}] 0.5 [expr {$y_tap_top + 0.3}]
 foreach name {dsp dsn} x [list $x_pa $x_na] track [list $dsp_track $dsn_track] {
     tag $name m3 [expr {$x - 0.5}] [expr {[lindex $track 0] + 0.2}] \
