@@ -132,7 +132,7 @@ tt). The figures are from `signoff run signoff/soatune.toml --only faults`.
 
 The core is drawn by layout/lna_core.tcl (`make layout`) and checked by `signoff run signoff/lna_core.toml`, which runs
 KLayout's and Magic's DRC, netgen LVS, extraction and the locked row on the extracted core alone (code 0's S11 minimum
-at least 470 MHz, 482.9 MHz at ss_hot). It is 189.1 um by 113.5 um, 0.0215 mm2 (lna_core.area_um2 = 21453 from that
+at least 470 MHz, 482.9 MHz at ss_hot). It is 185.7 um by 113.7 um, 0.0211 mm2 (lna_core.area_um2 = 21105 from that
 run).
 
 ![lna_core](doc/lna_core_layout.png)
