@@ -731,8 +731,8 @@ proc pd_outer {length fingers} {
     return [expr {$fingers * [pitch $length] / 2.0 + 0.9}]
 }
 
-# Devices side by side from x0, in direction dir; a device is
-# {name device w l nf source gate drain gate_side}
+# Devices side by side from x0 in direction dir. A device is
+# {name device w l nf source gate drain gate_side}.
 proc pd_pack {row x0 dir devices} {
     global pd_dev pd_row pd_gap
     set x $x0
