@@ -5,10 +5,12 @@ soatune is a fully differential low-noise amplifier for 433.92 MHz on SKY130. It
 whose input resonance is trimmed back onto the band after the package and the board have moved it. Between the
 gate and source of each input transistor sit a fixed 0.73 pF MIM capacitor (Cfix) and a 5-bit binary-weighted
 cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add capacitance and lower the
-resonance. A differential source follower drives the 100 ohm load of the next stage.
+resonance. A differential source follower drives the 100 ohm load of the next stage. The RF pins leave the die
+through the kit's analog pad with its ESD diode pair, and an enable pin powers the amplifier down between packets and
+wakes it in about 1 us.
 
-The core (input pair, both banks and the bias mirror) is drawn in Magic and simulated extracted. The follower is a
-schematic with estimated wire loads. Every figure below names the run that made it:
+The core (input pair, both banks, the bias mirror and the precharge) and the follower are drawn in Magic and
+simulated extracted. Every figure below names the run that made it:
 
 - CI run: ``signoff run signoff/soatune.toml``, on the extracted core, at the code that the product's own trim
   procedure picked in the same run. The mismatch column is the worst of seeds 1 to 10 (30 for the imbalance).
@@ -51,7 +53,8 @@ srcn    inout      source of M1n
 outp    output     follower output (0.80 V at tt) into 100 ohm differential
 outn    output     follower output of the n half
 t4..t0  input      static trim code, 1.8 V CMOS, t4 is the MSB
-iref    input      50 uA reference current into the pin, at 0.68 V (tt) to 0.76 V (ss_cold)
+iref    input      50 uA reference current into the pin, at 0.68 V (tt) to 0.76 V (ss_cold), off while en is low
+en      input      1.8 V CMOS. High amplifies, low powers the amplifier down. Keep it low for at least 100 ns
 vdd     supply     1.71 to 1.89 V
 vss     supply     ground, also the return of the source coils
 ======  =========  ==================================================================================
@@ -143,7 +146,7 @@ Model
 
 soatune/model.py gives the S11 minimum against code, the noise figure against temperature and the gain from the
 equations of the source-degenerated stage. The board (DC block, coils, bond wires and pads) is a scikit-rf network.
-Each corner's parameters come from three block simulations in the model bench, on the same netlist as the rows, so
+Each corner's parameters come from four block simulations in the model bench, on the same netlist as the rows, so
 the core is read extracted:
 
 - the core, biased from the board's pfet reference, with differential test currents into the gate and source pins
@@ -151,7 +154,9 @@ the core is read extracted:
   pins, the body effect, the shunt on each pin, the drain load and the follower's gain;
 - M1 and its cascode, lifted from the netlist and biased at the core's voltages, which gives M1's gm, gds, Cgs,
   Cgd and drain noise;
-- each bank bit and Cfix, lifted from the netlist with the parasitics on their nodes, off and on.
+- each bank bit and Cfix, lifted from the netlist with the parasitics on their nodes, off and on;
+- the RF pad of a gate pin and of a source pin at their own bias, metal and ESD diodes together (489 and 494 fF at
+  tt on the schematic).
 
 The bank bits in the model come from the bank block. The core's own response to each bit agrees with them within
 0.8% (tt) to 2.0% (ss_hot_lowres).
@@ -254,9 +259,12 @@ Part                       Value
 DC block                   100 pF C0G, 0.2 ohm ESR, 0.4 nH ESL
 Gate coil                  46.5 nH, Q = 30 at 433.92 MHz
 Source coil                6.2 nH, Q = 30 at 433.92 MHz
-Bond wire and pad          1.2 nH, 0.15 ohm, 0.3 pF pad to vss, on every pin
+Bond wire and pad          1.2 nH, 0.15 ohm, on every pin
+RF pads (inp, inn, srcp,   the kit's analog pad (sky130_ef_io__analog_minesd_pad): 198 fF to the supply
+srcn)                      and 212 fF to ground, and one ESD diode to each rail (about 80 fF for the pair)
+Other pads                 0.3 pF to vss
 Trim lines                 1 kohm series from 1.8 V CMOS drivers
-Reference                  pfet_01v8 mirror, W/L 10/1, 50 uA
+Reference                  pfet_01v8 mirror, W/L 10/1, 50 uA, switched off with en by an nfet in its output
 vss                        two bond wires to board ground
 =========================  ===============================================================
 
