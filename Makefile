@@ -149,6 +149,7 @@ drive-sweep: venv extract
 	signoff sim signoff/soatune.toml p1db --corner tt --samples 0 -j 1 --out build/drive_sweep
 	mkdir -p build/datasheet
 	cp build/drive_sweep/spec/p1db/tt/drive_sweep.csv build/datasheet/drive_sweep_tt.csv
+	$(PYTHON) scripts/drive_plot.py build/datasheet/drive_sweep_tt.csv
 
 clean:
 	rm -rf build
