@@ -5,7 +5,8 @@ It is a source-degenerated cascode LNA whose input resonance can be trimmed back
 parasitics have moved it. Between the gate and source of each input transistor sits a fixed 0.73 pF MIM capacitor and
 a 5-bit binary-weighted cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add
 capacitance and lower the resonance. A production procedure reads one swept S11 per code and picks the code whose
-minimum lies nearest 433.92 MHz.
+minimum lies nearest 433.92 MHz. The RF pins leave the die through the kit's analog pad with its ESD diodes, and an
+enable pin powers the amplifier down between packets and wakes it in about 1 us.
 
 Everything is transistor level. The circuits are hand-written SPICE subcircuits on the kit's devices, the core is drawn
 in Magic from the kit's device generators, and the benches are plain ngspice decks or short Python commands around
@@ -29,10 +30,11 @@ One half is shown; the other is its mirror image. Parts left of the pins are boa
 |---|---|---|---|
 | input_pair | ip/input_pair.spice | M1p and M1n (720 um each, two halves for the common centroid), Cfix, cascodes M2 (L = 0.25 um), loads of two res_high_po segments a side | yes, in lna_core |
 | trim_bank | ip/trim_bank.spice | 5 bits of 1 to 16 MIM units (5.3 um, about 59 fF) with series switches and held-off hold devices, one per side | yes, in lna_core |
-| bias_mirror | ip/bias_mirror.spice | MB with its M2R replica, the vcas diode, decoupling, 44 kohm gate chokes and the sink bias | yes, in lna_core |
-| sf_buffer | ip/sf_buffer.spice | followers M3, cascoded sinks M4 and M5, cross drive of each sink from the opposite drain | layout/sf_buffer.tcl |
-| lna_core | ip/lna_core.spice | the pair, both banks and the mirror | layout/lna_core.tcl |
-| lna | ip/lna.spice | lna_core and sf_buffer | no |
+| bias_mirror | ip/bias_mirror.spice | MB with its M2R replica, the vcas diode, decoupling, 44 kohm gate chokes and the sink bias, the enable inverter, the cascode bias header and the pull-downs for power-down | yes, in lna_core |
+| precharge | ip/precharge.spice | gate drive from twenty times a copy of the reference, gate tie, comparator of the gate with the iref node, latch, and the gate pull-downs for power-down | yes, in lna_core |
+| sf_buffer | ip/sf_buffer.spice | followers M3 with high-threshold pfet headers, cascoded sinks M4 and M5, cross drive of each sink from the opposite drain, output pull-downs | layout/sf_buffer.tcl |
+| lna_core | ip/lna_core.spice | the pair, both banks, the mirror and the precharge | layout/lna_core.tcl |
+| lna | ip/lna.spice | lna_core and sf_buffer, with the estimated wires between them | no |
 
 The reference pin sits one gate-source voltage above vss: MB's gate is the pin, and M2R holds MB's drain at vcas less
 one Vgs, exactly as M2 holds M1's drain. Each follower sink is a cascoded copy of MB and M2R, so it carries 34 times
@@ -46,7 +48,8 @@ m together with mult, which scales the kit's mismatch to the whole device. No su
 | srcp, srcn | inout | sources of M1, to the board's source coils |
 | outp, outn | output | follower outputs (0.80 V at tt) into 100 ohm differential |
 | t4 .. t0 | input | static trim code, 1.8 V CMOS, t4 is the MSB |
-| iref | input | 50 uA reference current into the pin, at 0.68 V at tt and 0.76 V at ss_cold |
+| iref | input | 50 uA reference current into the pin, at 0.68 V at tt and 0.76 V at ss_cold. Off while en is low, on within 1 us of en rising |
+| en | input | 1.8 V CMOS. High amplifies. Low powers the amplifier down, with the gates, outputs and bias lines at vss. Keep it low for at least 100 ns |
 | vdd, vss | supply | 1.71 to 1.89 V; vss is also the ground that the source coils return to |
 
 ## Results
@@ -236,7 +239,7 @@ that is edge-limited, and for minima that do not fall as the code rises. `--bise
 | Folder | Contents |
 |---|---|
 | ip/ | the circuits, one block a file |
-| layout/ | the Magic script that draws lna_core |
+| layout/ | the Magic scripts that draw lna_core and sf_buffer |
 | board/ | coils, bond wires, DC blocks, the pfet reference and the board wrapper used by the benches |
 | benches/ | ngspice decks and bench commands |
 | soatune/ | the trim procedure, the measurements and the model |
