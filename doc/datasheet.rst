@@ -243,7 +243,7 @@ every code as well.
 Area
 ----
 
-The drawn core is 189.1 um by 113.5 um, 21453 um2 (lna_core.area_um2, ``signoff run signoff/lna_core.toml``). It is
+The drawn core is 185.7 um by 113.7 um, 21105 um2 (lna_core.area_um2, ``signoff run signoff/lna_core.toml``). It is
 DRC clean in KLayout and Magic and matches its schematic in netgen (52 devices, 16 ports). The follower is not drawn.
 
 .. image:: lna_core_layout.png

@@ -347,8 +347,12 @@ set csink_left [expr {max(($x_pa + $x_na) / 2.0, $cbias_right + 4.84)}]
 set csink_bottom [expr {$y_load + $load_length / 2.0 + 3.36}]
 mim xcsink $csink_size [expr {$csink_left + $csink_size / 2.0 + 0.2}] \
     [expr {$csink_bottom + $csink_size / 2.0 + 0.2}]
+
+# xrsink's top head rises in metal1 to the iref bus past the left end of the
+# pfet row, so it stands nearer cbias than csink to keep that riser off the
+# nwell tap.
 set y_rsink [expr {$csink_bottom + 2.7 + $rsink_length / 2.0}]
-resistor xrsink sky130_fd_pr__res_high_po_0p35 [expr {$csink_left - 2.5}] $y_rsink \
+resistor xrsink sky130_fd_pr__res_high_po_0p35 [expr {$csink_left - 3.5}] $y_rsink \
     $choke_width $rsink_length
 
 # Mc beside the column that takes vcas out between two cascode halves
@@ -751,13 +755,15 @@ proc pd_pack {row x0 dir devices} {
 # side in one orientation, beside the load that copies its bias side.
 pd_pack n1 -1.3 -1 {
     {xmtie nfet_01v8_lvt 1 0.15 1 inn run inp -1}
+    {xmdownp nfet_01v8 4 0.15 1 vss enb inp -1}
     {xmswitchp nfet_01v8_lvt 4 0.15 1 clampp run inp -1}
-    {xmclampp nfet_01v8 5 0.15 16 vss clampp clampp -1}
+    {xmclampp nfet_01v8 5 0.15 8 vss clampp clampp -1}
 }
 pd_pack n1 1.3 1 {
     {xmsample nfet_01v8 1 0.15 1 inp run sensed 1}
+    {xmdownn nfet_01v8 4 0.15 1 vss enb inn 1}
     {xmswitchn nfet_01v8_lvt 4 0.15 1 clampn run inn 1}
-    {xmclampn nfet_01v8 5 0.15 16 vss clampn clampn 1}
+    {xmclampn nfet_01v8 5 0.15 8 vss clampn clampn 1}
     {xmcopy nfet_01v8 5 0.15 2 vss iref copy -1}
     {xmgate nfet_01v8 1 0.15 1 copy run pbias -1}
     {xmload nfet_01v8 8 1 1 vss iref trip -1}
@@ -788,6 +794,7 @@ pd_pack p1 -1.3 -1 {
     {xmdiode pfet_01v8 2 0.5 1 vdd pbias pbias -1}
     {xmsense pfet_01v8 2 0.5 1 vdd sense sense -1}
     {xmmirror pfet_01v8 2 0.5 1 vdd sense decision -1}
+    {xmrelax pfet_01v8 0.42 0.15 1 vdd run decision -1}
     {xmstage pfet_01v8 2 0.5 1 vdd decision trip -1}
     {xmkeepp pfet_01v8 0.42 1 1 vdd doneb done -1}
     {xmflipp pfet_01v8 0.42 1 1 vdd done doneb -1}
