@@ -244,9 +244,13 @@ Area
 ----
 
 The drawn core is 185.7 um by 113.7 um, 21105 um2 (lna_core.area_um2, ``signoff run signoff/lna_core.toml``). It is
-DRC clean in KLayout and Magic and matches its schematic in netgen (52 devices, 16 ports). The follower is not drawn.
+DRC clean in KLayout and Magic and matches its schematic in netgen (94 devices, 17 ports). The follower is 185.6 um
+by 54.6 um, 10139 um2 (sf_buffer.area_um2, ``signoff run signoff/sf_buffer.toml``), DRC clean and matching its
+schematic (18 devices, 9 ports). The two blocks together cover 31244 um2.
 
 .. image:: lna_core_layout.png
+
+.. image:: sf_buffer_layout.png
 
 Application circuit
 -------------------

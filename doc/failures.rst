@@ -225,3 +225,25 @@ tt --schematic``).
   about 490 fF of pad metal and ESD diodes.
 - Fix: the model bench simulates the pad of a gate pin and of a source pin at their own bias and gives the board those
   capacitances (489 and 494 fF at tt). The same run then gives 0.09%.
+
+Damped integration reading the gain low
+---------------------------------------
+
+To get past the pad diodes' ringing, the large-signal deck first damped the trapezoidal steps with xmu=0.4, and the
+p1db bench still stopped at ss_cold on a timestep too small, so xmu went to 0.2. The wake-up bench then missed its
+row at tt (6.98 us) because its reference and its transient no longer agreed. At code 16, -40 dBm and tt on the
+schematic, the same deck read 16.09 dB with plain trapezoidal steps, 15.81 dB at xmu=0.4, 15.25 dB at 0.2 and 16.06
+dB with Gear integration.
+
+- Cause: xmu below 0.5 mixes backward Euler into each step, which damps a 433.92 MHz tone sampled 64 times a period.
+- Fix: Gear integration in the large-signal deck and in the wake-up transient. It completes every step at ss_cold
+  and reads within 0.04 dB of the plain trapezoidal gain.
+
+Bank too close to the next bit's plate
+--------------------------------------
+
+After the bank unit grew from 5.3 to 5.5 um for the pads, Magic's full DRC found 594 capm.11 errors in the banks: the
+next bit's bottom plate lay 1.24 um from a MIM, under the 1.34 um the rule asks for.
+
+- Cause: the gap between bits in layout/lna_core.tcl was fixed at 0.8 um, sized for the 5.3 um unit.
+- Fix: a 0.9 um gap, which gives exactly 1.34 um. The core grew by 0.8 um in width.
