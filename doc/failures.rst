@@ -242,8 +242,8 @@ dB with Gear integration.
 Bank too close to the next bit's plate
 --------------------------------------
 
-After the bank unit grew from 5.3 to 5.5 um for the pads, Magic's full DRC found 594 capm.11 errors in the banks: the
-next bit's bottom plate lay 1.24 um from a MIM, under the 1.34 um the rule asks for.
+With the 5.5 um bank unit that the pads asked for (5.3 um before), Magic's full DRC found 594 capm.11 errors in the
+banks: the next bit's bottom plate lay 1.24 um from a MIM, under the 1.34 um the rule asks for.
 
-- Cause: the gap between bits in layout/lna_core.tcl was fixed at 0.8 um, sized for the 5.3 um unit.
+- Cause: the gap between bits in layout/lna_core.tcl stayed at 0.8 um.
 - Fix: a 0.9 um gap, which gives exactly 1.34 um. The core grew by 0.8 um in width.
