@@ -49,7 +49,11 @@ let tmax = steps*longest*period
 * POWER STEPS
 * Available power from the 100 ohm differential source, so each side's EMF
 * has a peak of sqrt(8*100*P)/2. The steps stop once the output swing has
-* fallen 3 dB against the first step, well past the 1 dB point. Each step's
+* fallen 2 dB against the first step, past the 1 dB point, so that the
+* interpolation has a step on either side of it. Deeper drive forward-biases
+* the pad diodes behind the gate coils, and the transient stopped there on a
+* timestep too small at ss_cold with both blocks extracted (-10 dBm, 3 dB
+* compressed; doc/failures.rst). Each step's
 * end is echoed to the log, where the bench reads it. The loop vectors are
 * made here, in the constants plot, so that they outlive every new plot.
 let step = 0
@@ -81,6 +85,13 @@ while step < steps
     else
       resume
     end
+    * A transient that stops short of the step's end fails here, by name,
+    * rather than as a step that never settles.
+    let reached = time[length(time) - 1]
+    if reached < tend*0.999999
+      echo "Error: transient stopped at $&reached s, short of the end of step $&step at $&tend s"
+      quit 1
+    end
     let vout = v(outp) - v(outn)
     let late_from = tend - window*period
     let early_from = tend - 2*window*period
@@ -98,7 +109,7 @@ while step < steps
     let reference = ratio
   end
   let step = step + 1
-  if ratio < reference/sqrt(2)
+  if ratio < reference*10^(-2/20)
     break
   end
 end
