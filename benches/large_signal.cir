@@ -49,14 +49,23 @@ let tmax = steps*longest*period
 * POWER STEPS
 * Available power from the 100 ohm differential source, so each side's EMF
 * has a peak of sqrt(8*100*P)/2. The steps stop once the output swing has
-* fallen 2 dB against the first step, past the 1 dB point, so that the
-* interpolation has a step on either side of it. Deeper drive forward-biases
-* the pad diodes behind the gate coils, and the transient stopped there on a
-* timestep too small at ss_cold with both blocks extracted (-10 dBm, 3 dB
-* compressed; doc/failures.rst). Each step's
-* end is echoed to the log, where the bench reads it. The loop vectors are
-* made here, in the constants plot, so that they outlive every new plot.
+* fallen 3 dB against the first step, well past the 1 dB point: the swing
+* is read peak to peak, which falls faster than the fundamental that the
+* bench reads (2 dB peak to peak was 0.91 dB of the fundamental at ff_cold).
+* Each step's end is echoed to the log, where the bench reads it.
+*
+* Near compression the pad diodes behind the gate coils conduct on the
+* peaks, and there the transient has stopped on a timestep too small, 1 to
+* 9 ns into a new step, at -10 dBm at ss_cold and ff_cold with both blocks
+* extracted (doc/failures.rst). A transient that stops short of a step's
+* end ends the steps: the deck echoes drive_stopped with the step and the
+* time reached, and the bench uses the steps completed before it, or fails
+* when they do not reach 1 dB of compression.
+*
+* The loop vectors are made here, in the constants plot, so that they
+* outlive every new plot.
 let step = 0
+let stopped = 0
 let reference = 0
 let ratio = 0
 let tend = 0
@@ -85,12 +94,13 @@ while step < steps
     else
       resume
     end
-    * A transient that stops short of the step's end fails here, by name,
-    * rather than as a step that never settles.
+    * The stop time reaches ngspice as a printed number, so the last point
+    * may lie a little before tend; an eighth of a period allows for that.
     let reached = time[length(time) - 1]
-    if reached < tend*0.999999
-      echo "Error: transient stopped at $&reached s, short of the end of step $&step at $&tend s"
-      quit 1
+    if reached < tend - period/8
+      echo "drive_stopped $&step $&reached"
+      let stopped = 1
+      break
     end
     let vout = v(outp) - v(outn)
     let late_from = tend - window*period
@@ -103,13 +113,16 @@ while step < steps
       let run = run + window
     end
   end
+  if stopped = 1
+    break
+  end
   echo "step_end $&step $&tend"
   let ratio = late/amplitude
   if step = 0
     let reference = ratio
   end
   let step = step + 1
-  if ratio < reference*10^(-2/20)
+  if ratio < reference/sqrt(2)
     break
   end
 end

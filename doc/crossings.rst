@@ -624,3 +624,84 @@ not overlap. We ran at most three benches at once, never the same bench twice.
 The settle probe was run by hand. It is the deck that signoff generated in
 /tmp/work_cross/settle.ff_hot_171_high/spec/settle/ff_hot_171_high/run.sp, with the control block replaced by a
 single coarse transient at code 0 that saves v(xboard.inp) and v(xboard.iref), run as ``ngspice -b probe.sp``.
+
+MIM plate coupling removed (R29)
+================================
+
+Magic's extraction counts the metal4 over metal3 under each MIM of the banks and of Cfix as a coupling between the
+plates' nets, while the kit's MIM model already holds that capacitance. scripts/uncouple_mim.py writes a copy of the
+merged extraction without those couplings (tests/test_uncouple_mim.py), and ``make uncoupled`` runs pretrim and rf on
+that copy at every corner. The removed coupling was 46.9 and 48.2 fF from gate to source (Cfix) and 3.5 to 65.5 fF
+from the gate to the bit nodes, 173 fF a side in all. The design is centred between the two runs: the limits are at
+least 470 MHz for code 0 and at most 400 MHz for code 31, and the aim is 8 MHz of margin in both runs.
+
+The runs were made one corner at a time, at commit 63d5382, with the same commands that ``make uncoupled``
+gives (it adds the extraction first):
+
+::
+
+   python3 scripts/uncouple_mim.py build/extracted/lna_core_merged.spice build/extracted/lna_core_uncoupled.spice
+   signoff sim signoff/soatune.toml pretrim rf --corner CORNER --samples 0 -j 1 -D core=lna_core_uncoupled
+
+{UNCOUPLED_TABLE}
+
+Board variants (R34)
+====================
+
+The rf bench on boards that no row holds, on the drawn core and follower, extracted, with the pads, at commit
+63d5382: the source coil 20% off either way (4.96 and 7.44 nH against 6.2 nH), and the bond wires 50% longer
+(1.8 nH against 1.2 nH), each with both detuned gate coils (40.45 and 53.96 nH). ``make variants`` runs:
+
+::
+
+   signoff sim signoff/soatune.toml rf --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_lowres --samples 0 -j 3 \
+       --at lg=40.45n,53.96n --at ls=4.96n,7.44n
+   signoff sim signoff/soatune.toml rf --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_lowres --samples 0 -j 3 \
+       --at lg=40.45n,53.96n --at lbond=1.8n
+
+Every board variant meets the noise figure, in-band S11 and S21 limits at every corner, at the code that the trim
+procedure picked on that board. The row nf_typical (at most 2.5 dB) is a limit at tt on the nominal board and is
+printed as missed by these runs only because signoff sim holds it against every run.
+
+===================  ==============  =============  =======  ==============  =============  ========
+Board                Gate coil (nH)  Corner         NF (dB)  NF margin (dB)  S11 band (dB)  S21 (dB)
+===================  ==============  =============  =======  ==============  =============  ========
+Source coil 4.96 nH  40.45           tt             2.13     1.37            -17.3          16.30
+Source coil 4.96 nH  40.45           ss_hot         2.71     0.79            -15.3          16.20
+Source coil 4.96 nH  40.45           ss_cold        1.55     1.95            -21.0          18.11
+Source coil 4.96 nH  40.45           ff_cold        1.53     1.97            -21.5          16.38
+Source coil 4.96 nH  40.45           ss_hot_lowres  2.89     0.61            -15.6          14.15
+Source coil 4.96 nH  53.96           tt             1.65     1.85            -19.9          18.08
+Source coil 4.96 nH  53.96           ss_hot         2.00     1.50            -16.9          18.18
+Source coil 4.96 nH  53.96           ss_cold        1.22     2.28            -25.2          19.75
+Source coil 4.96 nH  53.96           ff_cold        1.23     2.27            -27.4          18.06
+Source coil 4.96 nH  53.96           ss_hot_lowres  2.29     1.21            -17.6          15.84
+Source coil 7.44 nH  40.45           tt             2.39     1.11            -40.0          14.96
+Source coil 7.44 nH  40.45           ss_hot         2.90     0.60            -30.7          15.08
+Source coil 7.44 nH  40.45           ss_cold        1.80     1.70            -26.0          16.54
+Source coil 7.44 nH  40.45           ff_cold        1.78     1.72            -25.0          14.87
+Source coil 7.44 nH  40.45           ss_hot_lowres  3.20     0.30            -33.6          12.91
+Source coil 7.44 nH  53.96           tt             1.93     1.57            -28.6          16.46
+Source coil 7.44 nH  53.96           ss_hot         2.24     1.26            -31.4          16.77
+Source coil 7.44 nH  53.96           ss_cold        1.45     2.05            -22.3          18.01
+Source coil 7.44 nH  53.96           ff_cold        1.49     2.01            -21.4          16.27
+Source coil 7.44 nH  53.96           ss_hot_lowres  2.56     0.94            -40.8          14.50
+Bond wires 1.8 nH    40.45           tt             2.27     1.23            -31.9          15.40
+Bond wires 1.8 nH    40.45           ss_hot         2.85     0.65            -24.0          15.37
+Bond wires 1.8 nH    40.45           ss_cold        1.71     1.79            -33.1          17.00
+Bond wires 1.8 nH    40.45           ff_cold        1.70     1.80            -31.5          15.29
+Bond wires 1.8 nH    40.45           ss_hot_lowres  3.07     0.43            -25.5          13.31
+Bond wires 1.8 nH    53.96           tt             1.83     1.67            -37.1          16.95
+Bond wires 1.8 nH    53.96           ss_hot         2.20     1.30            -28.1          17.07
+Bond wires 1.8 nH    53.96           ss_cold        1.35     2.15            -26.0          18.55
+Bond wires 1.8 nH    53.96           ff_cold        1.36     2.14            -24.2          16.90
+Bond wires 1.8 nH    53.96           ss_hot_lowres  2.44     1.06            -31.4          14.96
+===================  ==============  =============  =======  ==============  =============  ========
+
+The noise figure keeps 0.5 dB of margin to its 3.5 dB limit on every variant but two, both at ss_hot_lowres with the
+40.45 nH gate coil: 0.30 dB with the source coil at 7.44 nH and 0.43 dB with 1.8 nH bond wires. That corner holds
+M1's lowest transconductance (20.2 mS at tt's 23.1 mS, model bench) with the lowest drain load, and the short gate coil
+asks for a high code, so the bank's series loss adds to the coil's. A longer source coil or bond wire raises the real
+part that the trim matches to, which takes the noise match further from the source. The margin could be had only by
+more current in M1 (the power row leaves 12 - 10.5 mW at tt) or a board coil of higher Q; neither was tried in this
+issue, so the aim of 0.5 dB is not met there.

@@ -238,7 +238,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - hides margin
      - scripts/uncouple_mim.py removes those couplings from a copy of the extraction, and ``make uncoupled`` runs
        pretrim and rf on it at every corner. The design is centred between the two runs.
-     - tests/test_uncouple_mim.py, and both runs recorded in doc/crossings.rst ({R29_FIGURES}).
+     - tests/test_uncouple_mim.py, and both runs recorded in doc/crossings.rst. Without the couplings code 0 lies at 487.9 MHz at its worst corner (ss_hot) and code 31 at 381.7 MHz (ff_cold), 9.9 and 18.3 MHz inside the limits.
    * - R30
      - The p1db bench stopped after 120 periods while the sink gates settle with a time constant near 80 periods, so
        the gain read 0.2 to 0.3 dB short.
@@ -278,7 +278,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - erodes margin
      - Recorded on the repaired design with the pads. ``make variants`` runs rf with the source coil 20% off either
        way and the bond wires 50% longer, each with both detuned gate coils, at every corner.
-     - doc/crossings.rst, board variants ({R34_FIGURES}).
+     - doc/crossings.rst, board variants. Every variant meets every rf row. The NF margin is 0.5 dB or more everywhere except at ss_hot_lowres with the 40.45 nH gate coil: 0.30 dB with the source coil at 7.44 nH (3.20 dB) and 0.43 dB with 1.8 nH bond wires (3.07 dB). Not reached, for the reasons in doc/crossings.rst.
    * - R36
      - Power-down could not hold the outputs at vss: with dp at vdd M3 is fully on against any output pull-down.
      - blocks the mode

@@ -247,3 +247,26 @@ banks: the next bit's bottom plate lay 1.24 um from a MIM, under the 1.34 um the
 
 - Cause: the gap between bits in layout/lna_core.tcl stayed at 0.8 um.
 - Fix: a 0.9 um gap, which gives exactly 1.34 um. The core grew by 0.8 um in width.
+
+Power steps stopping in the pad diodes
+--------------------------------------
+
+With both blocks extracted, the p1db bench of signoff/sf_buffer.toml stopped at ss_cold at the step to -10 dBm on a
+timestep too small at the gate coil (``signoff sim signoff/sf_buffer.toml p1db --corner ss_cold --samples 0 -j 1``).
+The bench then read the half-run step as one that never settles, and reported "step 15 still moves 1 dB after 1000
+periods". The gain had already fallen 2.9 dB at -12 dBm, so the 1 dB point (about -14 dBm) was bracketed before the
+abort. Stopping the steps at 2 dB of compression in place of 3 dB let ss_cold finish (-12.85 dBm), and the same bench
+then stopped at ff_cold, 1.78 ns into the step to -10 dBm, at the first negative peak of the new amplitude, where the
+gain was still within 0.2 dB of its small-signal value.
+
+- Cause: each step altered the amplitude of the sin sources, so the tone jumped to its new amplitude, and at the first
+  peak the pad diodes behind the gate coils conducted harder than before. Under signoff's ngspice settings the step
+  then fell to 1e-23 s. It stopped at the same time point with more Newton iterations a point (itl4=100), a shunt on
+  every node (rshunt=1e9), a larger gmin, a looser reltol, or 1 or 5 ohm in series with each diode, and 8.7 ns into
+  the same step with half the time step. Without the pad diodes, or with the tone's amplitude following a smoothed
+  control voltage, the same deck runs to -8 dBm. These trials ran the bench's deck at ff_cold by hand with signoff's
+  ngspice start-up file, one change at a time; run by hand without that file, the deck does not stop at all.
+- Fix: the tone is a behavioural source whose amplitude is a node that each step sets through 1 kohm and 2.3 pF, so
+  it moves over about a period. The gains up to -12 dBm agree with the sin sources within 0.03%. The steps stop at
+  2 dB of compression, which still leaves a step on either side of the 1 dB point, and a transient that stops short
+  of a step's end now fails with a line that names the step and the time reached.

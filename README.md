@@ -55,10 +55,11 @@ m together with mult, which scales the kit's mismatch to the whole device. No su
 ## Results
 
 Every figure below is at the code that the product's own trim procedure picked in the same run, and comes from
-`signoff run signoff/soatune.toml`, which CI runs whole. In that run the core (pair, banks, bias) is the drawn layout,
-extracted with its capacitances, and the follower is its schematic with estimated wire loads. signoff therefore reports
-these rows as met on the schematic, since one block in the deck is still a schematic. The extracted netlist is Magic's,
-with each transistor's fingers and each bank's units joined back into one instance (scripts/merge_fingers.py). The
+`signoff run signoff/soatune.toml`, which CI runs whole. In that run both drawn blocks, the core (pair, banks, bias
+and precharge) and the follower, are their layouts extracted with their capacitances, and only the wires between the
+two blocks are estimated (ip/lna.spice), until the top level is drawn. The board carries the kit's analog pad with its
+ESD diodes on inp, inn, srcp and srcn, and en is high. The extracted netlists are Magic's, with each transistor's
+fingers and each bank's units joined back into one instance (scripts/merge_fingers.py). The
 corner ss_hot_lowres (ss, 85 C, 1.71 V, res and cap low) is the project's own, and the detuned rows run with gate coils
 of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 
@@ -124,18 +125,21 @@ parameters, the production trim procedure, the area and the application circuit.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Each sink's cross-drive capacitor on its own side's drain | tests/faults/cross_drive_same_side.patch | spec:s21 (7.87 dB at ss_hot_lowres) |
-| Cfix entered and drawn at 9 um a side, not 19 um, in schematic and layout alike | tests/faults/cfix_dropped_digit.patch | spec:fmin_code31 (411.7 MHz at ff_cold), after the core is drawn and extracted again |
+| Each sink's cross-drive capacitor on its own side's drain | tests/faults/cross_drive_same_side.patch | spec:s21 in signoff/soatune.toml |
+| The cascode bias header's gate on en instead of enb, in schematic and layout alike | tests/faults/header_on_en.patch | spec:shutdown_current in signoff/soatune.toml, after the core is drawn and extracted again |
+| The bank unit entered and drawn at 3.5 um a side, not 5.5 um, in schematic and layout alike | tests/faults/unit_wrong_digit.patch | spec:fmin_code31 in signoff/soatune.toml, after the core is drawn and extracted again |
 | M1pb's drain via left out of the layout | tests/faults/m1pb_drain_open.patch | LVS in signoff/lna_core.toml |
+| The n header's drain vias left out of the follower's layout | tests/faults/m6n_drain_open.patch | LVS in signoff/sf_buffer.toml |
 
-The Cfix fault moves the model's resonance against code with the transistors' (code 0 at 592 MHz against 498 MHz at
-tt). The figures are from `signoff run signoff/soatune.toml --only faults`.
+Each patch begins by saying that it is a deliberate test bug. signoff applies it to a copy of the project, builds what
+the configuration names, and checks that the named row or check fails; the runs are part of each configuration's
+signoff run in CI.
 
 ## Layout
 
 The core is drawn by layout/lna_core.tcl (`make layout`) and checked by `signoff run signoff/lna_core.toml`, which runs
 KLayout's and Magic's DRC, netgen LVS, extraction and the locked row on the extracted core alone (code 0's S11 minimum
-at least 470 MHz, 482.9 MHz at ss_hot). It is 185.7 um by 113.7 um, 0.0211 mm2 (lna_core.area_um2 = 21105 from that
+at least 470 MHz, {CORE_CODE0} at ss_hot). It is 185.7 um by 113.7 um, 0.0211 mm2 (lna_core.area_um2 = 21105 from that
 run).
 
 ![lna_core](doc/lna_core_layout.png)
@@ -148,7 +152,7 @@ run).
 - doc/lna_core_layout.png is made by `make layout-png` (scripts/layout_png.py).
 
 The follower is drawn by layout/sf_buffer.tcl and checked by `signoff run signoff/sf_buffer.toml`, which runs both
-DRC decks, LVS, extraction, the planted header fault and the locked row, the input P1dB of the whole amplifier with
+DRC decks, LVS, extraction, the planted open drain of the n header and the locked row, the input P1dB of the whole amplifier with
 the follower drawn and extracted. It is 185.6 um by 54.6 um, 0.0101 mm2 (sf_buffer.area_um2 = 10139, the GDS
 bounding box).
 
@@ -163,25 +167,9 @@ bounding box).
   sits at the outer end of its output track.
 - doc/sf_buffer_layout.png is made by `make layout-png`.
 
-We ran the p1db bench one corner at a time on the extracted follower:
+The locked row of signoff/sf_buffer.toml, from its signoff run in CI, at the code that the trim procedure picked:
 
-```
-signoff sim signoff/sf_buffer.toml p1db --corner CORNER --samples 0 -j 1
-```
-
-The core was simulated from its schematic in these runs, because its extraction waits for the en port of its drawn
-power-down devices.
-
-| Corner | Picked code | Small-signal gain (dB) | Input P1dB (dBm), at least -25 |
-|---|---|---|---|
-| tt | 13 | 16.03 | -8.9 |
-| ss_hot | 9 | 16.21 | -11.1 |
-| ss_cold | | | not measured, see below |
-| ff_cold | 18 | 16.07 | -7.3 |
-
-At ss_cold the transient stops at the step from -12 to -10 dBm on a timestep too small at the gate coil, whether
-the follower is drawn or its schematic. This is the bench's integration and not the layout. The same deck, run by
-hand with the trapezoidal damping at xmu=0.2 in place of 0.4, gives -12.0 dBm, and with Gear integration -12.8 dBm.
+{SF_P1DB_TABLE}
 
 ## Use
 
@@ -191,9 +179,13 @@ make check        # the tests, the layout and its extraction, then signoff run o
 make datasheet    # the model and drift benches at every corner and the datasheet's plots (4 min)
 make montecarlo   # the binding rows and the imbalance over 100 seeds at tt, into doc/montecarlo.rst (38 min)
 make touchstone   # Sdd of every code at every corner, 10 MHz to 3 GHz, into build/touchstone/
+make layout-png   # the layout pictures of both blocks, with KLayout's Python
+make uncoupled    # pretrim and rf at every corner without the MIM plate couplings (doc/crossings.rst)
+make variants     # rf on the source coil and bond wire variants of the board (doc/crossings.rst)
+make drive-sweep  # supply current and output common mode against input power at tt, into doc/datasheet_drive.png
 ```
 
-make montecarlo and make touchstone are not part of CI.
+CI runs make check and make layout-png. The other targets are recorded runs, not part of CI.
 
 `bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest, and setuptools to
 install soatune-trim) through `make venv`,
@@ -201,13 +193,15 @@ calls `make check` and prints its wall time.
 
 The project needs the `signoff` command, with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
 signoff is the sign-off of this project: it runs the benches of signoff/soatune.toml at every corner and over the
-mismatch samples, checks and extracts the drawn core through signoff/lna_core.toml, and holds each figure to the locked
+mismatch samples, checks and extracts the drawn core and follower through signoff/lna_core.toml and signoff/sf_buffer.toml, and holds each figure to the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the
-verdict is SIGNOFF OPEN. signoff/pending now holds no row and no part.
+verdict is SIGNOFF OPEN. signoff/pending now holds the seven rows of the gain-control logic (logic_failures,
+logic_unknown_outputs, flow_route_violations and the four slack rows) and the release-2 parts still to come, under keys
+with no colon: gain_step, detector and gain_control_logic. CI prints the list.
 
-`signoff run --release`, which allows nothing open, was tried on both configurations at cf0926f. signoff/lna_core.toml
-gave SIGNOFF PASS (6 checks passed) and signoff/soatune.toml gave SIGNOFF PASS (lock, all 33 rows and both planted
-circuit faults; the spec check took 6 min). signoff notes that the follower in the soatune decks is still a schematic.
+Release 1 was tried with `signoff run --release`, which allows nothing open, on both configurations at cf0926f, and
+both gave SIGNOFF PASS. Release 2 is not complete, so --release would fail on the rows and parts in signoff/pending and
+was not run for it.
 
 ## Trim procedure
 
