@@ -7,7 +7,7 @@ gate and source of each input transistor sit a fixed 0.73 pF MIM capacitor (Cfix
 cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add capacitance and lower the
 resonance. A differential source follower drives the 100 ohm load of the next stage. The RF pins leave the die
 through the kit's analog pad with its ESD diode pair, and an enable pin powers the amplifier down between packets and
-wakes it in about 1 us.
+wakes it in 0.8 to 1.9 us.
 
 The core (input pair, both banks, the bias mirror and the precharge) and the follower are drawn in Magic and
 simulated extracted. Every figure below names the run that made it:
@@ -83,35 +83,89 @@ All figures are differential, on the extracted core at the picked code, from the
 otherwise. The detuned board has gate coils of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and
 -30 MHz.
 
-=============================================  ===============  =======  =======  =======  =======  =============  ===============  =========================
-Figure                                         Limit            tt       ss_hot   ss_cold  ff_cold  ss_hot_lowres  Detuned, worst   Mismatch, worst (10 seeds)
-=============================================  ===============  =======  =======  =======  =======  =============  ===============  =========================
-Picked code                                                     10       7        9        15       13             2 to 23
-Noise figure at 433.92 MHz (dB)                at most 3.5      2.00     2.45     1.48     1.48     2.71           3.01             2.04
-S11, 433.05 to 434.79 MHz (dB)                 at most -10      -34.9    -31.2    -22.4    -23.5    -34.2          -19.8            -29.3
-S21 at 433.92 MHz (dB)                         at least 10      16.44    16.56    18.33    16.40    14.31          13.60            16.17
-S11 minimum at code 0 (MHz)                    at least 470     497.6    482.9    493.8    520.0    505.5                           496.5
-S11 minimum at code 31 (MHz)                   at most 400      357.4    340.3    343.7    378.9    373.2                           358.4
-Input P1dB, available power (dBm)              at least -25     -9.3     -11.5    -13.2    -7.6     -8.5           -14.0            -9.8
-Least Rollett K, 10 MHz to 3 GHz, every code   above 1          1001     950      920      875      778                             983
-Largest delta, 10 MHz to 3 GHz, every code     below 1          0.31     0.32     0.36     0.38     0.31                            0.32
-Power, including iref (mW)                     at most 12 (tt)  10.53
-Gain through the board at -40 dBm (dB)         at least 10      16.43    16.55    18.32    16.39    14.30
-Supply minus iref pin (V)                      at least 0.45    1.12     1.03     0.95     1.22     1.04
-Noise figure at tt, stretch (dB)               at most 2.5      2.00
-Gain imbalance, stretch (dB)                   at most 0.3                                                                          0.128 (3 sigma of 30)
-Model S11 minimum against transistors (%)      at most 2        0.19     0.20     0.28     0.30     0.24
-=============================================  ===============  =======  =======  =======  =======  =============  ===============  =========================
+=============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
+Figure                                         Limit             tt       ss_hot   ss_cold  ff_cold  ss_hot_lowres  Detuned, worst   Mismatch, worst (10 seeds)
+=============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
+Picked code                                                      10       7        8        14       12             2 to 21          9 to 10
+Noise figure at 433.92 MHz (dB)                at most 3.5       2.04     2.49     1.50     1.49     2.73           3.07             2.06
+S11, 433.05 to 434.79 MHz (dB)                 at most -10       -26.6    -22.4    -37.7    -36.7    -22.9          -20.6            -24.2
+S21 at 433.92 MHz (dB)                         at least 10       16.31    16.41    18.00    16.33    14.26          13.46            15.98
+S11 minimum at code 0 (MHz)                    at least 470      495.5    482.5    490.5    515.0    499.6                           493.4
+S11 minimum at code 31 (MHz)                   at most 400       351.6    335.0    337.7    372.4    366.0                           352.0
+{P1DB_DS_ROW}
+Least Rollett K, 10 MHz to 3 GHz, every code   above 1           790      667      637      545      681                             775
+Largest delta, 10 MHz to 3 GHz, every code     below 1           0.35     0.37     0.37     0.34     0.36                            0.35
+Power, including iref (mW)                     at most 12 (tt)   10.52
+Power at -25 dBm of input (mW)                 at most 12 (tt)   11.34
+Output CM shift at -25 dBm (mV)                at most 50        16.4     17.6     24.4     15.0     12.2
+Gain through the board at -40 dBm (dB)         at least 10       16.26    16.36    17.96    16.29    14.21
+Supply minus iref pin (V)                      at least 0.45     1.12     1.03     0.95     1.22     1.04
+Current with en low (nA)                       1000 (tt), 10000  1.2      3.2      0.5      0.8      3.2
+Wake-up, en to gain within 0.5 dB (us)         at most 5         0.76     0.90     1.01     1.94     1.66
+Wake-up after 100 ns or 1 us off (us)          at most 5         0.76     0.90     1.01     1.94     1.66
+Noise figure at tt, stretch (dB)               at most 2.5       2.04
+Gain imbalance, stretch (dB)                   at most 0.3                                                                           0.151 (3 sigma of 30)
+Model S11 minimum against transistors (%)      at most 2         0.21     0.13     0.25     0.29     0.24
+=============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
 
-The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH, the worst detuned S11 and P1dB at ss_cold with
-53.96 nH. The model row comes from ``make datasheet`` and from the CI run, which give the same figures. The settling
-rows (ripple on vcas and on the output common mode after a supply ramp, at most 1 mV) hold 0.013 and 0.076 mV at
-their worst corner.
+The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH and the worst detuned S11 at ss_hot with 40.45 nH.
+The settling rows (ripple on vcas and on the output common mode after a supply ramp, at most 1 mV) hold 0.011 and
+0.064 mV at their worst corner (ss_hot). Every figure in the table is from the signoff run of ``make check`` at commit
+cd3c270, except the input P1dB row, which is from ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270.
 
-Over 100 seeds at tt (``make montecarlo``) every binding figure held in every sample. Mean and sigma: NF 2.01 and
-0.039 dB, S21 16.41 and 0.27 dB, S11 in band -34.6 and 3.6 dB, code 0 at 497.8 and 1.6 MHz, code 31 at 357.4 and
-0.5 MHz, P1dB -9.3 and 0.3 dBm, K at least 977, delta at most 0.33. The imbalance is 0.127 dB (p minus n) and 0.140 dB
-(n minus p) at mean + 3 sigma.
+``make montecarlo`` was last run on release 1 (the core extracted, the follower its schematic, no pads and no
+power-down) and not again for this release. Over 100 seeds at tt every binding figure then held in every sample.
+
+Power-down and wake-up
+----------------------
+
+With en low, the headers of the followers and of the cascode bias are off, the outputs, gates and bias lines are held
+at vss by nfet pull-downs, and the board's reference is off. The supply and reference currents together are 1.2 nA at
+tt and at most 3.2 nA at any configured corner (rows shutdown_current, at most 1 uA at tt, and
+shutdown_current_corners, at most 10 uA).
+
+When en rises, the precharge drives both gates from twenty times a copy of the reference, with the gates tied
+together, until a comparator of the gate with the iref node sets a latch; the 100 pF DC blocks are then charged and
+the gates rest on their 44 kohm chokes. The wake-up row runs en through the board with a real edge and -40 dBm of
+input at code 16, and ends when the transient gain stays within 0.5 dB of its settled value:
+
+=====================================  ========  ========  ========  ========  =============
+Wake-up                                tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres
+=====================================  ========  ========  ========  ========  =============
+Precharge ends after en rises (us)     0.44      0.45      0.64      0.41      0.53
+Gate from its bias at that point (mV)  15.6      15.0      9.5       17.9      15.0
+Gain within 0.5 dB (us), limit 5       0.76      0.90      1.01      1.94      1.66
+Again after 100 ns off (us)            0.74      0.83      0.99      1.91      1.57
+Again after 1 us off (us)              0.76      0.90      1.01      1.94      1.66
+=====================================  ========  ========  ========  ========  =============
+
+The figures are from the same run. Keep en low for at least 100 ns: pulses shorter than about 30 ns end the next
+precharge early (P3 in doc/design_review.rst). Switch iref on within 1 us of en rising and off with en low; the
+supply current with en low counts the board's reference, which follows en.
+
+Under drive
+-----------
+
+The follower's sinks are AC-coupled to the opposite drains, so they pull harder on the falling side and the supply
+current rises with the signal, while the output common mode falls. The p1db bench at tt writes both at every power
+step (``make drive-sweep``, which runs ``signoff sim signoff/soatune.toml p1db --corner tt``); the figures and the
+plot are from the tt run of ``signoff sim signoff/soatune.toml p1db -j 3``, the same bench, at commit cd3c270.
+The dashed line marks the first step whose gain lies 1 dB below that of the first step.
+
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Available power (dBm)       -40    -30    -26    -24    -22    -20    -16    -12    -10
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Gain (dB)                   16.26  16.30  16.36  16.42  16.51  16.64  17.07  17.00  15.91
+Supply and iref (mA)        5.86   6.00   6.24   6.47   6.84   7.42   9.81   14.13  16.00
+Supply power (mW)           10.55  10.81  11.23  11.65  12.31  13.36  17.66  25.43  28.80
+Output common mode (mV)     795    790    781    774    761    742    670    540    482
+==========================  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The gain rises by up to 1 dB before it compresses, and the input P1dB at tt is -9.2 dBm. At -25 dBm, the level of the
+own rows power_driven and out_cm_shift_driven, the supply power is 11.34 mW at tt and the common mode has moved by at
+most 24.4 mV over the corners (CI run). Above about -23 dBm the supply power exceeds 12 mW.
+
+.. image:: datasheet_drive.png
 
 Over temperature after a trim at 27 C
 --------------------------------------
@@ -119,27 +173,27 @@ Over temperature after a trim at 27 C
 The rows above trim each corner at its own temperature. In production the part is trimmed once, at 27 C (Trim
 procedure below), and then runs from -40 to 85 C with that code. The drift bench picks the code at 27 C with the
 corner's process, supply, res/cap and board, and runs the amplifier at -40 and 85 C with it. The resonance then lies
-4.4 to 6.2 MHz higher at -40 C and 2.5 to 3.1 MHz lower at 85 C, about one code step (4 to 5 MHz), and every band
+2.7 to 6.4 MHz higher at -40 C and 2.6 to 3.3 MHz lower at 85 C, about one code step (4 to 5 MHz), and every band
 figure stays within its limit. ss_hot and ss_cold share process, supply and res/cap, so they give the same part here.
+The figures are from the drift bench in the signoff run of ``make check`` at commit cd3c270.
 
 =============================  ============  =====  =============  ============  =============  =======================
 Corner (process and supply)    Code at 27 C  Temp   Code there     NF (dB)       S11 band (dB)  S21 (dB)
 =============================  ============  =====  =============  ============  =============  =======================
-tt                             10            -40    11             1.42          -22.0          17.55
-tt                             10            85     10             2.54          -27.8          15.46
-ss_hot, ss_cold                8             -40    9              1.43          -22.0          18.47
-ss_hot, ss_cold                8             85     7              2.53          -26.8          16.39
-ff_cold                        14            -40    15             1.45          -22.3          16.50
-ff_cold                        14            85     13             2.68          -24.6          14.14
-ss_hot_lowres                  14            -40    15             1.57          -20.7          16.20
-ss_hot_lowres                  14            85     13             2.77          -29.9          14.19
-Detuned boards, worst                        both                  3.07          -18.6          13.44
+tt                             10            -40    11             1.45          -32.5          17.48
+tt                             10            85     9              2.60          -20.2          15.28
+ss_hot, ss_cold                7             -40    8              1.44          -28.4          18.17
+ss_hot, ss_cold                7             85     7              2.49          -22.4          16.41
+ff_cold                        13            -40    14             1.45          -28.5          16.44
+ff_cold                        13            85     12             2.71          -19.6          13.97
+ss_hot_lowres                  12            -40    13             1.58          -28.0          16.02
+ss_hot_lowres                  12            85     12             2.73          -22.9          14.26
+Detuned boards, worst                        both                  3.07          -17.9          13.18
 Limit                                                              at most 3.5   at most -10    at least 10
 =============================  ============  =====  =============  ============  =============  =======================
 
 "Code there" is the code that a trim at the run's own temperature would pick. On the detuned boards the worst NF is at
-ss_hot_lowres with 40.45 nH at 85 C, the worst S11 at ss_hot_lowres with 53.96 nH at -40 C and the worst S21 at
-ff_cold with 40.45 nH at 85 C.
+ss_hot_lowres with 40.45 nH at 85 C, and the worst S11 and S21 at ff_cold with 40.45 nH at 85 C.
 
 Model
 -----
@@ -160,6 +214,18 @@ the core is read extracted:
 
 The bank bits in the model come from the bank block. The core's own response to each bit agrees with them within
 0.8% (tt) to 2.0% (ss_hot_lowres).
+
+Each bank unit is a 5.5 um MIM (about 64 fF at tt) in series with a 4 um nfet switch. The switch bench
+(``signoff sim signoff/soatune.toml switch --samples 0``, gate at the supply, source at 0 V) measures the switch's
+on-resistance and the unit's Q at 433.92 MHz:
+
+=====================================  ========  ========  ========  ========  =============
+Bank unit                              tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres
+=====================================  ========  ========  ========  ========  =============
+Switch on-resistance (ohm)             190       255       179       127       255
+Unit capacitance (fF)                  63.8      73.6      73.6      54.9      54.9
+Unit Q at 433.92 MHz                   30.2      19.5      27.9      52.5      26.2
+=====================================  ========  ========  ========  ========  =============
 
 =====================================  ========  ========  ========  ========  =============
 Model figure                           tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres

@@ -224,14 +224,14 @@ that covers it in this project. Where coverage is still to come, the row says so
        12.7 mA as written (doc/failures.rst). Cfix (16.8 um) and the bank unit (5.5 um) were centred again, and the
        model bench simulates the pad of each pin for the model's board.
      - Every row of signoff/soatune.toml runs with the pads (board/board.spice), including fmin_code0 and fmin_code31
-       at every corner ({R27_FIGURES}).
+       at every corner. In the signoff run of make check at commit cd3c270, code 0 lies at 482.5 MHz at its worst corner (ss_hot) and code 31 at 372.4 MHz (ff_cold), 12.5 and 27.6 MHz inside the limits.
    * - R28
      - The cross-driven sinks rectify, so supply power and output common mode follow the input level, while the power
        row was quiescent.
      - misleading figure, receiver budget
      - Own rows at -25 dBm of input at the picked code, and a drive sweep from -40 dBm past P1dB.
      - power_driven (at most 12 mW, tt) and out_cm_shift_driven (at most 50 mV, every corner) from the drive bench
-       ({R28_FIGURES}). ``make drive-sweep`` writes the sweep at tt that the datasheet gives.
+       (same run: 11.34 mW at tt against 10.52 mW with no input, and at most 24.4 mV of shift, at ss_cold). ``make drive-sweep`` writes the sweep at tt that the datasheet gives.
    * - R29
      - Magic counts metal4 over metal3 under each MIM, which the kit's MIM model already holds (up to 173 fF a side),
        so the extracted trim range reads low.
@@ -251,7 +251,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - trim_bank.spice gave a unit Q near 60, while a 4 um switch measures 190 ohm at tt.
      - misleading comment
      - The switch bench measures the on-resistance and the unit's Q, and the comment and datasheet take them from it.
-     - The switch bench in signoff/soatune.toml ({R31_FIGURES}).
+     - The switch bench in signoff/soatune.toml, which no row holds (``signoff sim signoff/soatune.toml switch --samples 0``): 190 ohm and a unit Q of 30.2 at tt, 255 ohm and 19.5 at ss_hot, 127 ohm and 52.5 at ff_cold.
    * - R32
      - Bisection picks a wrong code silently. Files of codes 9 and 11 swapped gave code 11 where 10 is right, and a
        stuck trim bit passed in 3 of 10 cases (bit 3 stuck at 0 gave code 15), while the datasheet said a broken
@@ -284,7 +284,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - blocks the mode
      - A high-threshold pfet header in each follower drain, off with en low, dp and dn resting at vdd through RL, and
        nfet pull-downs on the outputs.
-     - shutdown_current (tt) and shutdown_current_corners at every corner ({R36_FIGURES}), and the planted header
+     - shutdown_current (tt) and shutdown_current_corners at every corner (same run: 1.2 nA at tt, at most 3.2 nA at ss_hot and ss_hot_lowres), and the planted header
        polarity fault, which shutdown_current catches.
    * - R38
      - A precharge from the 50 uA reference needed 2.7 us to slew 2 x 100 pF, and an RC timer spreads by 1.72 over
@@ -293,7 +293,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - ip/precharge.spice drives each gate from twenty times a copy of the reference until a comparator of the gate
        with the iref node sets a latch. Both gates are tied while it runs.
      - wakeup at every corner, which prints the precharge time and the gate's distance from its bias when it ends
-       ({R38_FIGURES}).
+       (same run: the precharge ends 0.41 to 0.64 us after en with the gate 9.5 to 17.9 mV from its bias, and the gain is within 0.5 dB after 0.76 us at tt and 1.94 us at ff_cold, the worst).
 
 Review of the power-down circuits
 ---------------------------------
@@ -331,7 +331,7 @@ decks, not kept), and then with the benches named in the last column.
        high while the drive is stopped. The re-wake then takes 0.21 to 0.62 us after 50 ns, 100 ns and 3 us off at
        tt, ss -40 C 1.71 V, ss 85 C 1.71 V, ff -40 C 1.71 V and ff 85 C 1.89 V.
      - wakeup_again (own row, at most 5 us every corner): en low for 100 ns and for 1 us after a full wake-up
-       ({P2_FIGURES}).
+       (same run: 0.74 to 1.91 us after 100 ns off and 0.76 to 1.94 us after 1 us off, ff_cold the worst).
    * - P3
      - Pulses of en low shorter than about 30 ns still end the next precharge early: after 3 and 10 ns off the gate
        is left 12 to 42 mV from its bias at tt, and the gain takes longer than 5 us to return.

@@ -255,18 +255,27 @@ With both blocks extracted, the p1db bench of signoff/sf_buffer.toml stopped at 
 timestep too small at the gate coil (``signoff sim signoff/sf_buffer.toml p1db --corner ss_cold --samples 0 -j 1``).
 The bench then read the half-run step as one that never settles, and reported "step 15 still moves 1 dB after 1000
 periods". The gain had already fallen 2.9 dB at -12 dBm, so the 1 dB point (about -14 dBm) was bracketed before the
-abort. Stopping the steps at 2 dB of compression in place of 3 dB let ss_cold finish (-12.85 dBm), and the same bench
-then stopped at ff_cold, 1.78 ns into the step to -10 dBm, at the first negative peak of the new amplitude, where the
-gain was still within 0.2 dB of its small-signal value.
+stop. At ff_cold the same deck stopped 1.78 ns into the step to -10 dBm, at the first negative peak of the new
+amplitude, while the gain was still flat.
 
-- Cause: each step altered the amplitude of the sin sources, so the tone jumped to its new amplitude, and at the first
-  peak the pad diodes behind the gate coils conducted harder than before. Under signoff's ngspice settings the step
-  then fell to 1e-23 s. It stopped at the same time point with more Newton iterations a point (itl4=100), a shunt on
-  every node (rshunt=1e9), a larger gmin, a looser reltol, or 1 or 5 ohm in series with each diode, and 8.7 ns into
-  the same step with half the time step. Without the pad diodes, or with the tone's amplitude following a smoothed
-  control voltage, the same deck runs to -8 dBm. These trials ran the bench's deck at ff_cold by hand with signoff's
-  ngspice start-up file, one change at a time; run by hand without that file, the deck does not stop at all.
-- Fix: the tone is a behavioural source whose amplitude is a node that each step sets through 1 kohm and 2.3 pF, so
-  it moves over about a period. The gains up to -12 dBm agree with the sin sources within 0.03%. The steps stop at
-  2 dB of compression, which still leaves a step on either side of the 1 dB point, and a transient that stops short
-  of a step's end now fails with a line that names the step and the time reached.
+Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up file, one change at a time:
+
+- more Newton iterations a time point (itl4=100), a shunt on every node (rshunt=1e9), a larger gmin, a looser reltol,
+  or 1 or 5 ohm in series with each pad diode: each stopped at the same time point, 4.15001 us;
+- half the time step: stopped 8.7 ns into the same step;
+- the tone as a behavioural source whose amplitude follows each step over about a period: ran through -8 dBm at
+  ff_cold, but then stopped at tt in the step to -10 dBm, where the sin sources had run;
+- steps stopped at 2 dB of peak-to-peak compression in place of 3 dB: ss_cold finished, but the peak-to-peak swing
+  falls faster than the fundamental (2 dB was 0.91 dB of the fundamental at ff_cold), so the 1 dB point was not always
+  reached;
+- without the pad diodes the deck runs to -8 dBm, and run by hand without signoff's start-up file it does not stop at
+  all. Each diode, with the kit's model and no series resistance, passes 52 mA at 0.8 V forward and 66 A at 1 V
+  (a DC sweep of the stand-in), so the peaks of a step sit on a very steep curve.
+
+- Cause: near compression the pad diodes conduct on the peaks, and the transient stops there on a timestep too small
+  at points that depend on the time grid. The bench also read such a stop as a step that never settles.
+- Fix: the steps stop at 3 dB of peak-to-peak compression as before, and a transient that stops short of a step's
+  end ends the steps. The deck echoes the step and the time reached, and the bench uses the steps completed before
+  it, or fails when they do not reach 1 dB of compression. The grid of steps starts at -41 dBm in place of -40 dBm:
+  from -41 and from -39 dBm the deck ran through -7 dBm at ff_cold. The stop may still come at another corner or
+  seed; the bench then says so in its output, and fails only if the 1 dB point was not reached before it.

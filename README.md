@@ -6,7 +6,7 @@ parasitics have moved it. Between the gate and source of each input transistor s
 a 5-bit binary-weighted cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add
 capacitance and lower the resonance. A production procedure reads one swept S11 per code and picks the code whose
 minimum lies nearest 433.92 MHz. The RF pins leave the die through the kit's analog pad with its ESD diodes, and an
-enable pin powers the amplifier down between packets and wakes it in about 1 us.
+enable pin powers the amplifier down between packets and wakes it in 0.8 to 1.9 us.
 
 Everything is transistor level. The circuits are hand-written SPICE subcircuits on the kit's devices, the core is drawn
 in Magic from the kit's device generators, and the benches are plain ngspice decks or short Python commands around
@@ -63,46 +63,60 @@ fingers and each bank's units joined back into one instance (scripts/merge_finge
 corner ss_hot_lowres (ss, 85 C, 1.71 V, res and cap low) is the project's own, and the detuned rows run with gate coils
 of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowres | Detuned board, worst | tt, mismatch, worst | Source and run |
-|---|---|---|---|---|---|---|---|---|---|
-| Picked code | | 10 | 7 | 9 | 15 | 13 | 2 to 23 | | extracted core, signoff run |
-| Noise figure at 433.92 MHz (dB) | at most 3.5 | 2.00 | 2.45 | 1.48 | 1.48 | 2.71 | 3.01 (ss_hot_lowres, 40.45 nH) | 2.04 | extracted core, signoff run |
-| S11, 433.05 to 434.79 MHz (dB) | at most -10 | -34.9 | -31.2 | -22.4 | -23.5 | -34.2 | -19.8 (ss_cold, 53.96 nH) | -29.3 | extracted core, signoff run |
-| S21 at 433.92 MHz (dB) | at least 10 | 16.44 | 16.56 | 18.33 | 16.40 | 14.31 | 13.60 (ss_hot_lowres, 40.45 nH) | 16.17 | extracted core, signoff run |
-| S11 minimum at code 0 (MHz) | at least 470 | 497.6 | 482.9 | 493.8 | 520.0 | 505.5 | | 496.5 | extracted core, signoff run |
-| S11 minimum at code 31 (MHz) | at most 400 | 357.4 | 340.3 | 343.7 | 378.9 | 373.2 | | 358.4 | extracted core, signoff run |
-| Input P1dB (dBm) | at least -25 | -9.3 | -11.5 | -13.2 | -7.6 | -8.5 | -14.0 (ss_cold, 53.96 nH) | -9.8 | extracted core, signoff run |
-| Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 1001 | 950 | 920 | 875 | 778 | | 983 | extracted core, signoff run |
-| Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.31 | 0.32 | 0.36 | 0.38 | 0.31 | | 0.32 | extracted core, signoff run |
-| Least common-mode K (own figure) | | 1.91 | 1.69 | 1.60 | 2.11 | 1.84 | | | extracted core, signoff run |
-| Power (mW) | at most 12, at tt | 10.53 | | | | | | | extracted core, signoff run |
-| Gain through the board, transient at -40 dBm (dB) | at least 10 | 16.43 | 16.55 | 18.32 | 16.39 | 14.30 | | | extracted core, signoff run |
-| Supply minus iref pin voltage (V, own row) | at least 0.45 | 1.12 | 1.03 | 0.95 | 1.22 | 1.04 | | | extracted core, signoff run |
-| Ripple on vcas after a supply ramp (mV, own row) | at most 1 | 0.007 | 0.013 | 0.010 | 0.002 | 0.003 | | | extracted core, signoff run |
-| Ripple on the output common mode (mV, own row) | at most 1 | 0.044 | 0.070 | 0.076 | 0.018 | 0.016 | | | extracted core, signoff run |
-| Noise figure at tt, stretch (dB) | at most 2.5 | 2.00 | | | | | | | extracted core, signoff run |
-| Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
-| Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.128 | extracted core, signoff run |
-| Model S11 minimum against the transistors, worst code (%) | at most 2 | 0.19 | 0.20 | 0.28 | 0.30 | 0.24 | | | model against extracted core, signoff run |
-| Noise figure, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at most 3.5 | 2.54 | 2.53 | 2.53 | 2.68 | 2.77 | 3.07 (ss_hot_lowres, 40.45 nH, 85 C) | | extracted core, make datasheet |
-| S11 band, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at most -10 | -22.0 | -22.0 | -22.0 | -22.3 | -20.7 | -18.6 (ss_hot_lowres, 53.96 nH, -40 C) | | extracted core, make datasheet |
-| S21, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at least 10 | 15.46 | 16.39 | 16.39 | 14.14 | 14.19 | 13.44 (ff_cold, 40.45 nH, 85 C) | | extracted core, make datasheet |
+The figures are from the signoff run of `make check` at commit cd3c270 (2026-12-25), except the input P1dB rows,
+which are from `signoff sim signoff/soatune.toml p1db -j 3` at commit cd3c270.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowres | Detuned board, worst | tt, mismatch, worst |
+|---|---|---|---|---|---|---|---|---|
+| Picked code | | 10 | 7 | 8 | 14 | 12 | 2 to 21 | 9 to 10 |
+| Noise figure at 433.92 MHz (dB) | at most 3.5 | 2.04 | 2.49 | 1.50 | 1.49 | 2.73 | 3.07 (ss_hot_lowres, 40.45 nH) | 2.06 |
+| S11, 433.05 to 434.79 MHz (dB) | at most -10 | -26.6 | -22.4 | -37.7 | -36.7 | -22.9 | -20.6 (ss_hot, 40.45 nH) | -24.2 |
+| S21 at 433.92 MHz (dB) | at least 10 | 16.31 | 16.41 | 18.00 | 16.33 | 14.26 | 13.46 (ss_hot_lowres, 40.45 nH) | 15.98 |
+| S11 minimum at code 0 (MHz) | at least 470 | 495.5 | 482.5 | 490.5 | 515.0 | 499.6 | | 493.4 |
+| S11 minimum at code 31 (MHz) | at most 400 | 351.6 | 335.0 | 337.7 | 372.4 | 366.0 | | 352.0 |
+{P1DB_ROW}
+| Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 790 | 667 | 637 | 545 | 681 | | 775 |
+| Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.35 | 0.37 | 0.37 | 0.34 | 0.36 | | 0.35 |
+| Least common-mode K (own figure) | | 1.28 | 1.30 | 1.21 | 1.31 | 1.30 | | 1.26 |
+| Power, no input (mW) | at most 12, at tt | 10.52 | | | | | | |
+| Power at -25 dBm of input (mW, own row) | at most 12, at tt | 11.34 | | | | | | |
+| Output common-mode shift at -25 dBm (mV, own row) | at most 50 | 16.4 | 17.6 | 24.4 | 15.0 | 12.2 | | |
+| Gain through the board, transient at -40 dBm (dB) | at least 10 | 16.26 | 16.36 | 17.96 | 16.29 | 14.21 | | |
+| Supply minus iref pin voltage (V, own row) | at least 0.45 | 1.12 | 1.03 | 0.95 | 1.22 | 1.04 | | |
+| Ripple on vcas after a supply ramp (mV, own row) | at most 1 | 0.006 | 0.011 | 0.007 | 0.003 | 0.004 | | |
+| Ripple on the output common mode (mV, own row) | at most 1 | 0.044 | 0.064 | 0.055 | 0.024 | 0.019 | | |
+| Supply and reference current with en low (nA, own rows) | at most 1000 at tt, 10000 at every corner | 1.2 | 3.2 | 0.5 | 0.8 | 3.2 | | |
+| Wake-up from power-down (us, own row) | at most 5 | 0.76 | 0.90 | 1.01 | 1.94 | 1.66 | | |
+| Wake-up after 100 ns or 1 us of power-down, worse (us, own row) | at most 5 | 0.76 | 0.90 | 1.01 | 1.94 | 1.66 | | |
+| Noise figure at tt, stretch (dB) | at most 2.5 | 2.04 | | | | | | |
+| Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.118 |
+| Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.151 |
+| Model S11 minimum against the transistors, worst code (%) | at most 2 | 0.21 | 0.13 | 0.25 | 0.29 | 0.24 | | |
+| Noise figure, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at most 3.5 | 2.60 | 2.49 | 2.49 | 2.71 | 2.73 | 3.07 (ss_hot_lowres, 40.45 nH, 85 C) | |
+| S11 band, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at most -10 | -20.2 | -22.4 | -22.4 | -19.6 | -22.9 | -17.9 (ff_cold, 40.45 nH, 85 C) | |
+| S21, trimmed at 27 C, worst of -40 and 85 C (dB, own row) | at least 10 | 15.28 | 16.41 | 16.41 | 13.97 | 14.26 | 13.18 (ff_cold, 40.45 nH, 85 C) | |
 
 The rows trimmed at 27 C run each corner's process, supply and res/cap at -40 and 85 C with the code that the trim
 procedure picked at 27 C, as production trims the part once (benches/drift.py, R26 in doc/design_review.rst); the
-columns are therefore process and supply, not temperature, and ss_hot and ss_cold give the same part. signoff run
-holds these rows, and `make datasheet` gave the figures, with 27 C as well (doc/datasheet.rst).
+columns are therefore process and supply, not temperature, and ss_hot and ss_cold give the same part.
 
 The mismatch column is the worst of seeds 1 to 10 of the kit's mismatch models, and the imbalance rows use seeds 1 to
-30. At tt, rf gives an S21 of 16.44 dB and function a transient gain of 16.43 dB. The power bench prints M1's current
-from the board's source-coil meter, 1198 uA against 1192 uA for 24 times the iref that the board's pfet mirror
-delivers. The pair bench (`signoff sim signoff/soatune.toml pair --corner tt --schematic`, device probes on the
-schematic) gives M1 a gm of 22.95 mS, a Cgs of 0.49 pF and a Cgd of 0.18 pF a side. The crossings of the
-specification's ranges are in doc/crossings.rst, the review table in doc/design_review.rst and the design failures in
-doc/failures.rst.
+30. The power bench prints M1's current from the board's source-coil meter, 1197 uA against 1191 uA for 24 times the
+iref that the board's pfet mirror delivers. The pair bench (`signoff sim signoff/soatune.toml pair --corner tt
+--schematic`, device probes on the schematic, in the same make check) gives M1 a gm of 22.94 mS, a Cgs of 0.49 pF and
+a Cgd of 0.18 pF a side.
 
-Over 100 mismatch seeds at tt (`make montecarlo`, doc/montecarlo.rst) every binding figure held in every sample, with
-a noise figure of 2.01 dB mean and 0.039 dB sigma and S21 of 16.41 dB mean and 0.27 dB sigma.
+Power-down, from the same run: with en low the supply and reference together draw 1.2 nA at tt and at most 3.2 nA
+(ss_hot). After en rises the precharge drives both gates from twenty times a copy of the reference and ends when the
+gate reaches its bias, 0.41 us (ff_cold) to 0.64 us (ss_cold) after en, with the gate 9.5 mV (ss_cold) to 17.9 mV
+(ff_cold) from its bias; the gain is then within 0.5 dB of its settled value 0.76 us (tt) to 1.94 us (ff_cold) after
+en. A second wake-up after 100 ns or 1 us of power-down takes as long as the first.
+
+The crossings of the specification's ranges are in doc/crossings.rst (on the release-1 schematic, with the runs
+without the MIM plate couplings and the board variants of this release), the review table in doc/design_review.rst
+and the design failures in doc/failures.rst. `make montecarlo` (doc/montecarlo.rst) was last run on release 1, before
+the pads and power-down, and was not run again for this release: over 100 mismatch seeds at tt every binding figure
+then held in every sample.
 
 ## Model and datasheet
 
@@ -125,7 +139,7 @@ parameters, the production trim procedure, the area and the application circuit.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Each sink's cross-drive capacitor on its own side's drain | tests/faults/cross_drive_same_side.patch | spec:s21 in signoff/soatune.toml |
+| Each sink's cross-drive capacitor on its own side's drain, in schematic and layout alike | tests/faults/cross_drive_same_side.patch | spec:s21 in signoff/soatune.toml, after the follower is drawn and extracted again |
 | The cascode bias header's gate on en instead of enb, in schematic and layout alike | tests/faults/header_on_en.patch | spec:shutdown_current in signoff/soatune.toml, after the core is drawn and extracted again |
 | The bank unit entered and drawn at 3.5 um a side, not 5.5 um, in schematic and layout alike | tests/faults/unit_wrong_digit.patch | spec:fmin_code31 in signoff/soatune.toml, after the core is drawn and extracted again |
 | M1pb's drain via left out of the layout | tests/faults/m1pb_drain_open.patch | LVS in signoff/lna_core.toml |
@@ -133,13 +147,15 @@ parameters, the production trim procedure, the area and the application circuit.
 
 Each patch begins by saying that it is a deliberate test bug. signoff applies it to a copy of the project, builds what
 the configuration names, and checks that the named row or check fails; the runs are part of each configuration's
-signoff run in CI.
+signoff run in CI. The cross-drive patch, applied by hand to a copy with the follower drawn and extracted again,
+gave an S21 of 9.48 dB at tt and 7.82 dB at ss_hot_lowres (`signoff sim signoff/soatune.toml rf --corner
+tt,ss_hot_lowres --samples 0`).
 
 ## Layout
 
 The core is drawn by layout/lna_core.tcl (`make layout`) and checked by `signoff run signoff/lna_core.toml`, which runs
 KLayout's and Magic's DRC, netgen LVS, extraction and the locked row on the extracted core alone (code 0's S11 minimum
-at least 470 MHz, {CORE_CODE0} at ss_hot). It is 185.7 um by 113.7 um, 0.0211 mm2 (lna_core.area_um2 = 21105 from that
+at least 470 MHz, 482.4 MHz at ss_hot). It is 185.7 um by 113.7 um, 0.0211 mm2 (lna_core.area_um2 = 21105 from that
 run).
 
 ![lna_core](doc/lna_core_layout.png)
@@ -167,9 +183,18 @@ bounding box).
   sits at the outer end of its output track.
 - doc/sf_buffer_layout.png is made by `make layout-png`.
 
-The locked row of signoff/sf_buffer.toml, from its signoff run in CI, at the code that the trim procedure picked:
+The locked row of signoff/sf_buffer.toml, at the code that the trim procedure picked:
 
-{SF_P1DB_TABLE}
+| Corner | Picked code | Small-signal gain (dB) | Input P1dB (dBm), at least -25 |
+|---|---|---|---|
+| tt | 10 | 16.27 | -9.24 |
+| ss_hot | 7 | 16.36 | -11.34 |
+| ss_cold | 8 | 17.96 | -12.85, from the steps before the transient stopped at -10 dBm |
+| ff_cold | 14 | | not measured: the transient stopped at -10 dBm, before compression |
+
+These are from `signoff sim signoff/sf_buffer.toml p1db --corner CORNER --samples 0 -j 1`, one corner at a time, with
+the bench as committed. The row is open at ff_cold and stands in signoff/pending (doc/failures.rst, Power steps
+stopping in the pad diodes).
 
 ## Use
 
