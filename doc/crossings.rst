@@ -643,7 +643,21 @@ gives (it adds the extraction first):
    python3 scripts/uncouple_mim.py build/extracted/lna_core_merged.spice build/extracted/lna_core_uncoupled.spice
    signoff sim signoff/soatune.toml pretrim rf --corner CORNER --samples 0 -j 1 -D core=lna_core_uncoupled
 
-{UNCOUPLED_TABLE}
+=============  ====================  =======================  =====================  ========================
+Corner         Code 0, CI run (MHz)  Code 0, uncoupled (MHz)  Code 31, CI run (MHz)  Code 31, uncoupled (MHz)
+=============  ====================  =======================  =====================  ========================
+tt             495.5                 501.4                    351.6                  359.3
+ss_hot         482.5                 487.9                    335.0                  341.6
+ss_cold        490.5                 496.1                    337.7                  344.5
+ff_cold        515.0                 521.4                    372.4                  381.7
+ss_hot_lowres  499.6                 505.7                    366.0                  374.8
+Limit          at least 470          at least 470             at most 400            at most 400
+=============  ====================  =======================  =====================  ========================
+
+The CI run is the signoff run of ``make check`` at commit cd3c270. The couplings lower the resonance by 5.5 to 6.4 MHz
+at code 0 and by 6.6 to 9.3 MHz at code 31. The worst margins are 12.5 MHz at code 0 (ss_hot, CI run) and 18.3 MHz at
+code 31 (ff_cold, uncoupled), so both runs hold 8 MHz or more at every corner. Every rf row (NF, in-band S11 and S21
+on the nominal and detuned boards, iref compliance) was met in the uncoupled runs too.
 
 Board variants (R34)
 ====================

@@ -12,14 +12,16 @@ wakes it in 0.8 to 1.9 us.
 The core (input pair, both banks, the bias mirror and the precharge) and the follower are drawn in Magic and
 simulated extracted. Every figure below names the run that made it:
 
-- CI run: ``signoff run signoff/soatune.toml``, on the extracted core, at the code that the product's own trim
-  procedure picked in the same run. The mismatch column is the worst of seeds 1 to 10 (30 for the imbalance).
-- Monte Carlo: ``make montecarlo``, 100 seeds at tt (doc/montecarlo.rst).
+- CI run: ``signoff run signoff/soatune.toml``, here the run of ``make check`` at commit cd3c270, on both blocks
+  extracted, with the kit's pads on the RF pins and en high, at the code that the product's own trim procedure picked
+  in the same run. The mismatch column is the worst of seeds 1 to 10 (30 for the imbalance).
+- Input P1dB: ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270, the same bench as the CI run.
+- Monte Carlo: ``make montecarlo``, 100 seeds at tt (doc/montecarlo.rst), last run on release 1.
 - Model: ``make datasheet``, which runs the model bench at every corner (``signoff sim signoff/soatune.toml model``).
 - Trimmed at 27 C: ``make datasheet``, which also runs the drift bench at every corner at -40, 27 and 85 C on the
   nominal and both detuned boards (``signoff sim signoff/soatune.toml drift --at temp=-40,27,85``). The CI run holds
   the -40 and 85 C runs in the rows nf, s11_band and s21_trimmed_at_27c (and _detuned), and gives the same figures.
-- Core alone: ``signoff run signoff/lna_core.toml``.
+- Core alone and follower: ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/sf_buffer.toml``.
 
 Block diagram
 -------------
@@ -79,7 +81,7 @@ last added because it holds the lowest gain.
 Electrical characteristics
 --------------------------
 
-All figures are differential, on the extracted core at the picked code, from the CI run unless the source says
+All figures are differential, on both blocks extracted at the picked code, from the CI run unless the source says
 otherwise. The detuned board has gate coils of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and
 -30 MHz.
 
@@ -210,10 +212,11 @@ the core is read extracted:
   Cgd and drain noise;
 - each bank bit and Cfix, lifted from the netlist with the parasitics on their nodes, off and on;
 - the RF pad of a gate pin and of a source pin at their own bias, metal and ESD diodes together (489 and 494 fF at
-  tt on the schematic).
+  tt).
 
 The bank bits in the model come from the bank block. The core's own response to each bit agrees with them within
-0.8% (tt) to 2.0% (ss_hot_lowres).
+0.7% (ss_cold) to 1.9% (ss_hot_lowres). The model tables below are from the model bench of ``make datasheet``
+(``signoff sim signoff/soatune.toml model --samples 0``) at commit cd3c270, on both blocks extracted.
 
 Each bank unit is a 5.5 um MIM (about 64 fF at tt) in series with a 4 um nfet switch. The switch bench
 (``signoff sim signoff/soatune.toml switch --samples 0``, gate at the supply, source at 0 V) measures the switch's
@@ -230,22 +233,22 @@ Unit Q at 433.92 MHz                   30.2      19.5      27.9      52.5      2
 =====================================  ========  ========  ========  ========  =============
 Model figure                           tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres
 =====================================  ========  ========  ========  ========  =============
-S11 minimum error, worst code (%)      0.19      0.20      0.28      0.30      0.24
-Model S11 minimum, code 0 (MHz)        497.9     483.1     494.8     520.9     505.8
-Model S11 minimum, code 31 (MHz)       357.9     340.7     344.3     379.7     373.8
-Model NF at the picked code (dB)       2.09      2.53      1.60      1.58      2.67
-Transistor NF (dB)                     2.00      2.45      1.48      1.48      2.71
-Model gain (dB)                        16.40     16.52     18.30     16.35     14.28
-Transistor S21 (dB)                    16.44     16.56     18.33     16.40     14.31
-M1 gm (mS)                             23.1      20.3      27.8      28.3      20.2
-M1 Cgs, with gate to bulk (fF)         657       652       682       657       650
+S11 minimum error, worst code (%)      0.21      0.13      0.25      0.29      0.24
+Model S11 minimum, code 0 (MHz)        495.7     482.0     491.1     515.7     499.7
+Model S11 minimum, code 31 (MHz)       352.2     335.3     338.2     373.2     366.6
+Model NF at the picked code (dB)       2.18      2.64      1.65      1.61      2.75
+Transistor NF (dB)                     2.04      2.49      1.50      1.49      2.73
+Model gain (dB)                        16.27     16.36     17.98     16.29     14.23
+Transistor S21 (dB)                    16.31     16.41     18.00     16.33     14.26
+M1 gm (mS)                             23.1      20.3      26.4      28.2      20.2
+M1 Cgs, with gate to bulk (fF)         657       652       680       657       651
 M1 Cgd (fF)                            177       170       171       183       170
-M1 drain noise over 4kT gm             1.43      1.50      1.49      1.34      1.48
-Cfix (fF)                              733       826       826       646       646
-Bit 4 on (fF)                          1013      1159      1159      879       879
-Bit 4 series resistance (ohm)          13.1      17.4      12.2      8.8       17.9
-Drain load (ohm)                       189       228       210       154       166
-Follower gain (dB)                     -2.43     -2.71     -1.79     -1.94     -3.05
+M1 drain noise over 4kT gm             1.44      1.50      1.47      1.34      1.48
+Cfix (fF)                              575       648       648       506       506
+Bit 4 on (fF)                          1087      1243      1243      944       944
+Bit 4 series resistance (ohm)          13.0      17.3      12.1      8.7       17.7
+Drain load (ohm)                       190       230       213       155       167
+Follower gain (dB)                     -2.54     -2.83     -2.03     -2.10     -3.16
 =====================================  ========  ========  ========  ========  =============
 
 The model's noise figure counts the loop's series loss, M1's drain noise less the part cancelled through the source
@@ -253,20 +256,23 @@ coil, the gate shunt and the drain load, and it leaves out the cascode and the f
 holds. Against temperature, the model bench runs its three block simulations again at -40, -10, 27, 55 and 85 C with
 the corner's process and supply, picks the code at 27 C from the model's own S11 curves through the product's trim
 procedure, and gives the noise figure of that code at each temperature from that temperature's parameters. It lies
-from 0.05 dB below to 0.15 dB above the transistors' trimmed at 27 C, at -40, 27 and 85 C and every corner. At tt the model picks
-code 11 where the transistors pick code 10: code 10's minimum lies 1.6 MHz above 433.92 MHz and the model's 0.8 MHz
-higher still, so the two codes lie nearly as close.
+0.06 to 0.24 dB above the transistors' trimmed at 27 C, at -40, 27 and 85 C and every corner. The transistors' figures
+are from the drift bench of ``make datasheet`` (``signoff sim signoff/soatune.toml drift --samples 0 --at
+temp=-40,27,85``) at commit cd3c270. ss_hot and ss_cold share process, supply and res/cap, and the transistors give
+them the same part, but the model bench's block simulations at 27 C differ between the two corners (code 8 against
+7, and 0.07 dB of NF); the cause was not looked into.
 
 =====================================  ========  ========  ========  ========  =============
 NF of a part trimmed at 27 C (dB)      tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres
 =====================================  ========  ========  ========  ========  =============
-Model code at 27 C                     11        8         8         14        14
-Model at -40 C                         1.57      1.55      1.55      1.55      1.62
-Transistors at -40 C                   1.42      1.43      1.43      1.45      1.57
-Model at 27 C                          2.14      2.11      2.11      2.15      2.20
-Transistors at 27 C                    2.00      2.00      2.00      2.07      2.19
-Model at 85 C                          2.65      2.61      2.61      2.71      2.72
-Transistors at 85 C                    2.54      2.53      2.53      2.68      2.77
+Model code at 27 C                     10        7         8         13        13
+Transistor code at 27 C                10        7         7         13        12
+Model at -40 C                         1.59      1.60      1.65      1.58      1.70
+Transistors at -40 C                   1.45      1.44      1.44      1.45      1.58
+Model at 27 C                          2.18      2.12      2.19      2.19      2.27
+Transistors at 27 C                    2.04      1.95      1.95      2.08      2.15
+Model at 85 C                          2.70      2.64      2.72      2.77      2.80
+Transistors at 85 C                    2.60      2.49      2.49      2.71      2.73
 =====================================  ========  ========  ========  ========  =============
 
 .. image:: datasheet_fmin.png

@@ -238,7 +238,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - hides margin
      - scripts/uncouple_mim.py removes those couplings from a copy of the extraction, and ``make uncoupled`` runs
        pretrim and rf on it at every corner. The design is centred between the two runs.
-     - tests/test_uncouple_mim.py, and both runs recorded in doc/crossings.rst. Without the couplings code 0 lies at 487.9 MHz at its worst corner (ss_hot) and code 31 at 381.7 MHz (ff_cold), 9.9 and 18.3 MHz inside the limits.
+     - tests/test_uncouple_mim.py, and both runs recorded in doc/crossings.rst. Without the couplings code 0 lies at 487.9 MHz at its worst corner (ss_hot) and code 31 at 381.7 MHz (ff_cold), 17.9 and 18.3 MHz inside the limits.
    * - R30
      - The p1db bench stopped after 120 periods while the sink gates settle with a time constant near 80 periods, so
        the gain read 0.2 to 0.3 dB short.

@@ -221,8 +221,11 @@ signoff is the sign-off of this project: it runs the benches of signoff/soatune.
 mismatch samples, checks and extracts the drawn core and follower through signoff/lna_core.toml and signoff/sf_buffer.toml, and holds each figure to the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the
 verdict is SIGNOFF OPEN. signoff/pending now holds the seven rows of the gain-control logic (logic_failures,
-logic_unknown_outputs, flow_route_violations and the four slack rows) and the release-2 parts still to come, under keys
-with no colon: gain_step, detector and gain_control_logic. CI prints the list.
+logic_unknown_outputs, flow_route_violations and the four slack rows), the release-2 parts still to come, under keys
+with no colon (gain_step, detector and gain_control_logic), and the input P1dB rows of both configurations: where the
+p1db transient stops on a timestep too small, or does not finish, before the gain compresses, the row is not measured
+(doc/failures.rst, Power steps stopping in the pad diodes). Where it is measured it lies 12 dB or more above its
+limit. CI prints the list.
 
 Release 1 was tried with `signoff run --release`, which allows nothing open, on both configurations at cf0926f, and
 both gave SIGNOFF PASS. Release 2 is not complete, so --release would fail on the rows and parts in signoff/pending and
