@@ -94,7 +94,7 @@ S11, 433.05 to 434.79 MHz (dB)                 at most -10       -26.6    -22.4 
 S21 at 433.92 MHz (dB)                         at least 10       16.31    16.41    18.00    16.33    14.26          13.46            15.98
 S11 minimum at code 0 (MHz)                    at least 470      495.5    482.5    490.5    515.0    499.6                           493.4
 S11 minimum at code 31 (MHz)                   at most 400       351.6    335.0    337.7    372.4    366.0                           352.0
-{P1DB_DS_ROW}
+Input P1dB, available power (dBm)              at least -25      -9.24    -11.34   -12.85   open     open           open             -9.48 (5 of 10 seeds)
 Least Rollett K, 10 MHz to 3 GHz, every code   above 1           790      667      637      545      681                             775
 Largest delta, 10 MHz to 3 GHz, every code     below 1           0.35     0.37     0.37     0.34     0.36                            0.35
 Power, including iref (mW)                     at most 12 (tt)   10.52
@@ -110,7 +110,10 @@ Gain imbalance, stretch (dB)                   at most 0.3                      
 Model S11 minimum against transistors (%)      at most 2         0.21     0.13     0.25     0.29     0.24
 =============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
 
-The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH and the worst detuned S11 at ss_hot with 40.45 nH.
+The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH and the worst detuned S11 at ss_hot with 40.45 nH. In
+the P1dB row, "open" means that the p1db transient stopped on a timestep too small, or did not finish, before the gain
+compressed, at that corner or on some detuned boards, so the row stands in signoff/pending (doc/failures.rst, Power
+steps stopping in the pad diodes). On the detuned boards it gave -8.43 dBm at tt with 40.45 nH.
 The settling rows (ripple on vcas and on the output common mode after a supply ramp, at most 1 mV) hold 0.011 and
 0.064 mV at their worst corner (ss_hot). Every figure in the table is from the signoff run of ``make check`` at commit
 cd3c270, except the input P1dB row, which is from ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270.

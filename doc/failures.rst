@@ -274,8 +274,15 @@ Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up f
 
 - Cause: near compression the pad diodes conduct on the peaks, and the transient stops there on a timestep too small
   at points that depend on the time grid. The bench also read such a stop as a step that never settles.
-- Fix: the steps stop at 3 dB of peak-to-peak compression as before, and a transient that stops short of a step's
-  end ends the steps. The deck echoes the step and the time reached, and the bench uses the steps completed before
-  it, or fails when they do not reach 1 dB of compression. The grid of steps starts at -41 dBm in place of -40 dBm:
-  from -41 and from -39 dBm the deck ran through -7 dBm at ff_cold. The stop may still come at another corner or
-  seed; the bench then says so in its output, and fails only if the 1 dB point was not reached before it.
+- Fix, in part: the steps stop at 3 dB of peak-to-peak compression as before, and a transient that stops short of a
+  step's end ends the steps. The deck echoes the step and the time reached, and the bench uses the steps completed
+  before it, or fails when they do not reach 1 dB of compression. ss_cold then gives -12.85 dBm from the steps before
+  the stop.
+- Still open: at ff_cold the stop comes before compression, and a grid of steps from -41 dBm, which ran ff_cold
+  through -7 dBm, left ss_hot crawling at -13 dBm until the bench's 30-minute limit. In the run of
+  ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270, on the grid from -40 dBm, tt, ss_hot and ss_cold
+  gave -9.24, -11.34 and -12.85 dBm; ff_cold stopped at -10 dBm and ss_hot_lowres did not finish; 5 of 10 mismatch
+  seeds at tt stopped at -12 dBm and the other 5 gave -9.25 to -9.48 dBm; on the detuned boards some runs stopped or
+  did not finish. The input P1dB rows of both configurations stand in signoff/pending. Where measured, the figure
+  lies 12 dB or more above its -25 dBm limit, so the open question is the bench's integration through the pad diodes,
+  not the amplifier's compression.

@@ -74,7 +74,7 @@ which are from `signoff sim signoff/soatune.toml p1db -j 3` at commit cd3c270.
 | S21 at 433.92 MHz (dB) | at least 10 | 16.31 | 16.41 | 18.00 | 16.33 | 14.26 | 13.46 (ss_hot_lowres, 40.45 nH) | 15.98 |
 | S11 minimum at code 0 (MHz) | at least 470 | 495.5 | 482.5 | 490.5 | 515.0 | 499.6 | | 493.4 |
 | S11 minimum at code 31 (MHz) | at most 400 | 351.6 | 335.0 | 337.7 | 372.4 | 366.0 | | 352.0 |
-{P1DB_ROW}
+| Input P1dB (dBm) | at least -25 | -9.24 | -11.34 | -12.85 | not measured | not measured | -8.43 (tt, 40.45 nH); not measured on several boards | -9.48 (5 of 10 seeds measured) |
 | Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 790 | 667 | 637 | 545 | 681 | | 775 |
 | Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.35 | 0.37 | 0.37 | 0.34 | 0.36 | | 0.35 |
 | Least common-mode K (own figure) | | 1.28 | 1.30 | 1.21 | 1.31 | 1.30 | | 1.26 |
