@@ -246,7 +246,7 @@ that covers it in this project. Where coverage is still to come, the row says so
      - One transient runs every power step, each from the state the one before left, and a step runs on in windows of
        20 periods until the output swing moves less than 0.05 dB. The comment names the sink gates. The steps run
        with Gear integration, since damped trapezoidal steps read up to 0.8 dB low (doc/failures.rst).
-     - The p1db, function and drive rows at every corner.
+     - The p1db, function and drive rows at every corner. The p1db rows stay open where the transient stops before compression (doc/failures.rst, Power steps stopping in the pad diodes).
    * - R31
      - trim_bank.spice gave a unit Q near 60, while a 4 um switch measures 190 ohm at tt.
      - misleading comment
