@@ -272,8 +272,13 @@ Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up f
   all. Each diode, with the kit's model and no series resistance, passes 52 mA at 0.8 V forward and 66 A at 1 V
   (a DC sweep of the stand-in), so the peaks of a step sit on a very steep curve.
 
-- Cause: near compression the pad diodes conduct on the peaks, and the transient stops there on a timestep too small
-  at points that depend on the time grid. The bench also read such a stop as a step that never settles.
+- At the stop (ff_cold, 4.15001 us, all nodes saved) no node lay far outside the rails: srcp was at -0.16 V, dn 4 mV
+  above the supply, the outputs at 0.29 and 0.99 V and the die's vss at 14 mV. The point at which Newton fails is not
+  an extreme of any node that was printed.
+
+- Cause: near compression the pad diodes and the junctions on the RF pins conduct on the peaks, and the transient
+  stops there on a timestep too small at points that depend on the time grid. Which device fails to converge was not
+  found. The bench also read such a stop as a step that never settles.
 - Fix, in part: the steps stop at 3 dB of peak-to-peak compression as before, and a transient that stops short of a
   step's end ends the steps. The deck echoes the step and the time reached, and the bench uses the steps completed
   before it, or fails when they do not reach 1 dB of compression. ss_cold then gives -12.85 dBm from the steps before
