@@ -276,8 +276,8 @@ Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up f
   above the supply, the outputs at 0.29 and 0.99 V and the die's vss at 14 mV. The point at which Newton fails is not
   an extreme of any node that was printed.
 
-- Cause: not found. The stops come only near compression and only with the pad diodes in (the deck without them
-  ran through), at points that depend on the time grid, and no option tried moved them. The bench also read such a
+- Cause: not found. The stops came with the pads (release 1 had none, and the ff_cold deck without the pad diodes
+  ran through), only near compression, at points that depend on the time grid, and no option tried moved them. The bench also read such a
   stop as a step that never settles, which is fixed.
 - Fix, in part: the steps stop at 3 dB of peak-to-peak compression as before, and a transient that stops short of a
   step's end ends the steps. The deck echoes the step and the time reached, and the bench uses the steps completed
