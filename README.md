@@ -193,7 +193,7 @@ The locked row of signoff/sf_buffer.toml, at the code that the trim procedure pi
 | ff_cold | 14 | | not measured: the transient stopped at -10 dBm, before compression |
 
 These are from `signoff sim signoff/sf_buffer.toml p1db --corner CORNER --samples 0 -j 1`, one corner at a time, with
-the bench as committed. The row is open at ff_cold and stands in signoff/pending (doc/failures.rst, Power steps
+the bench of commit cd3c270. The row is open at ff_cold and stands in signoff/pending (doc/failures.rst, Power steps
 stopping in the pad diodes).
 
 ## Use
