@@ -113,8 +113,8 @@ Model S11 minimum against transistors (%)      at most 2         0.21     0.13  
 The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH and the worst detuned S11 at ss_hot with 40.45 nH. In
 the P1dB row, "open" means that the p1db transient stopped on a timestep too small, or did not finish, before the gain
 compressed, at that corner or on some detuned boards, so the row stands in signoff/pending (doc/failures.rst, Power
-steps stopping in the pad diodes). On the detuned boards the recorded run gave -8.43 dBm at tt with 40.45 nH and
-stopped at -14 dBm at ss_hot with 53.96 nH; it was ended before the other detuned runs had finished.
+steps stopping in the pad diodes). On the detuned boards the CI run gave a figure on 4 of the 10 (-7.19 to -13.71
+dBm, the lowest at ss_cold with 53.96 nH).
 The settling rows (ripple on vcas and on the output common mode after a supply ramp, at most 1 mV) hold 0.011 and
 0.064 mV at their worst corner (ss_hot). Every figure in the table is from the signoff run of ``make check`` at commit
 cd3c270, except the input P1dB row, which is from ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270.

@@ -287,8 +287,8 @@ Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up f
   through -7 dBm, left ss_hot crawling at -13 dBm until the bench's 30-minute limit. In the run of
   ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270, on the grid from -40 dBm, tt, ss_hot and ss_cold
   gave -9.24, -11.34 and -12.85 dBm; ff_cold stopped at -10 dBm and ss_hot_lowres did not finish; 5 of 10 mismatch
-  seeds at tt stopped at -12 dBm and the other 5 gave -9.25 to -9.48 dBm; on the detuned boards tt with 40.45 nH gave
-  -8.43 dBm and ss_hot with 53.96 nH stopped at -14 dBm, and the run was ended before the other detuned runs had
-  finished. The input P1dB rows of both configurations stand in signoff/pending. Where measured, the figure
-  lies 12 dB or more above its -25 dBm limit, so the open question is the bench's integration through the pad diodes,
+  seeds at tt stopped at -12 dBm and the other 5 gave -9.25 to -9.48 dBm. The CI run of the same tree gave the same
+  figures, and on the detuned boards 4 of 10 figures (-7.19 to -13.71 dBm); 3 detuned runs stopped at -12 or -14 dBm
+  and 3 did not finish in the bench's 30 minutes. The input P1dB rows of both configurations stand in signoff/pending. Where measured, the figure
+  lies 11 dB or more above its -25 dBm limit, so the open question is the bench's integration through the pad diodes,
   not the amplifier's compression.

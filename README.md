@@ -74,7 +74,7 @@ which are from `signoff sim signoff/soatune.toml p1db -j 3` at commit cd3c270.
 | S21 at 433.92 MHz (dB) | at least 10 | 16.31 | 16.41 | 18.00 | 16.33 | 14.26 | 13.46 (ss_hot_lowres, 40.45 nH) | 15.98 |
 | S11 minimum at code 0 (MHz) | at least 470 | 495.5 | 482.5 | 490.5 | 515.0 | 499.6 | | 493.4 |
 | S11 minimum at code 31 (MHz) | at most 400 | 351.6 | 335.0 | 337.7 | 372.4 | 366.0 | | 352.0 |
-| Input P1dB (dBm) | at least -25 | -9.24 | -11.34 | -12.85 | not measured | not measured | open, see below | -9.48 (5 of 10 seeds measured) |
+| Input P1dB (dBm) | at least -25 | -9.24 | -11.34 | -12.85 | not measured | not measured | -13.71 (ss_cold, 53.96 nH); 6 of 10 boards not measured | -9.48 (5 of 10 seeds measured) |
 | Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 790 | 667 | 637 | 545 | 681 | | 775 |
 | Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.35 | 0.37 | 0.37 | 0.34 | 0.36 | | 0.35 |
 | Least common-mode K (own figure) | | 1.28 | 1.30 | 1.21 | 1.31 | 1.30 | | 1.26 |
@@ -224,9 +224,10 @@ verdict is SIGNOFF OPEN. signoff/pending now holds the seven rows of the gain-co
 logic_unknown_outputs, flow_route_violations and the four slack rows), the release-2 parts still to come, under keys
 with no colon (gain_step, detector and gain_control_logic), and the input P1dB rows of both configurations: where the
 p1db transient stops on a timestep too small, or does not finish, before the gain compresses, the row is not measured
-(doc/failures.rst, Power steps stopping in the pad diodes). Where it is measured it lies 12 dB or more above its
-limit. Of the detuned boards, the recorded run gave -8.43 dBm at tt with 40.45 nH and stopped at -14 dBm at ss_hot with
-53.96 nH; it was ended before the other detuned runs had finished, and the CI run holds them. CI prints the list.
+(doc/failures.rst, Power steps stopping in the pad diodes). Where it is measured it lies 11 dB or more above its
+limit. In the CI run of this commit's tree, 4 of the 10 detuned boards gave a figure (-7.19 to -13.71 dBm, the lowest
+at ss_cold with 53.96 nH); 3 stopped at -12 or -14 dBm and 3 did not finish in the bench's 30 minutes. CI prints the
+list.
 
 Release 1 was tried with `signoff run --release`, which allows nothing open, on both configurations at cf0926f, and
 both gave SIGNOFF PASS. Release 2 is not complete, so --release would fail on the rows and parts in signoff/pending and
