@@ -214,7 +214,9 @@ CI runs make check and make layout-png. The other targets are recorded runs, not
 
 `bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest, and setuptools to
 install soatune-trim) through `make venv`,
-calls `make check` and prints its wall time.
+calls `make check` and prints its wall time. On a clean clone at commit 88eed29 it took 3425 s, above the 30 minutes
+aimed for: the p1db runs that crawl near compression wait out the bench's 30-minute limit (doc/failures.rst, Power
+steps stopping in the pad diodes).
 
 The project needs the `signoff` command, with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
 signoff is the sign-off of this project: it runs the benches of signoff/soatune.toml at every corner and over the
