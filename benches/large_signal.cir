@@ -54,10 +54,10 @@ let tmax = steps*longest*period
 * bench reads (2 dB peak to peak was 0.91 dB of the fundamental at ff_cold).
 * Each step's end is echoed to the log, where the bench reads it.
 *
-* Near compression the pad diodes behind the gate coils conduct on the
-* peaks, and there the transient has stopped on a timestep too small, 1 to
-* 9 ns into a new step, at -10 dBm at ss_cold and ff_cold with both blocks
-* extracted (doc/failures.rst). A transient that stops short of a step's
+* Near compression, with the pads in, the transient has stopped on a
+* timestep too small at -10 to -14 dBm, at points that depend on the time
+* grid (ff_cold, some mismatch seeds and detuned boards, both blocks
+* extracted; doc/failures.rst). A transient that stops short of a step's
 * end ends the steps: the deck echoes drive_stopped with the step and the
 * time reached, and the bench uses the steps completed before it, or fails
 * when they do not reach 1 dB of compression.
