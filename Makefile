@@ -3,6 +3,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAMPLES := 100
 JOBS := 3
 MONTECARLO_BENCHES := rf pretrim p1db stability
+# The wake-up bench is the heaviest, so it takes fewer samples.
+WAKEUP_SAMPLES := 10
 
 .PHONY: all venv run test check clean layout extract uncoupled layout-png montecarlo touchstone datasheet drive-sweep variants
 
@@ -97,19 +99,21 @@ variants: venv extract
 # MISMATCH AT TYPICAL
 # Not part of check. The benches run one after another on JOBS cores each.
 # signoff sim exits 1 when a run fails or a sample misses, and the summary
-# records both, so only a worse status stops the loop.
+# records both, so only a worse status stops the loop. The wake-up rows have
+# no samples, so --samples gives the wakeup bench a row of its own.
 montecarlo: venv extract
 	@mkdir -p build/montecarlo
-	@for bench in $(MONTECARLO_BENCHES); do \
+	@for run in $(addsuffix :$(SAMPLES),$(MONTECARLO_BENCHES)) wakeup:$(WAKEUP_SAMPLES); do \
+		bench=$${run%:*}; samples=$${run#*:}; \
 		start=$$(date +%s); \
-		signoff sim signoff/soatune.toml $$bench --corner tt --samples $(SAMPLES) -j $(JOBS) \
+		signoff sim signoff/soatune.toml $$bench --corner tt --samples $$samples -j $(JOBS) \
 			--out build/montecarlo/$$bench > build/montecarlo/$$bench.txt 2>&1; \
 		status=$$?; \
 		cat build/montecarlo/$$bench.txt; \
 		echo "montecarlo: $$bench took $$(( $$(date +%s) - start )) s, exit status $$status"; \
 		[ $$status -le 1 ] || exit $$status; \
 	done
-	$(PYTHON) scripts/montecarlo.py --samples $(SAMPLES) --jobs $(JOBS)
+	$(PYTHON) scripts/montecarlo.py --samples $(SAMPLES) --samples-of wakeup=$(WAKEUP_SAMPLES) --jobs $(JOBS)
 
 # TOUCHSTONE FILES
 # Not part of check. One run a corner writes Sdd of all 32 codes, which are
@@ -131,15 +135,31 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py --gds build/layout/sf_buffer.gds --cell sf_buffer --out doc/sf_buffer_layout.png
 
-# DATASHEET PLOTS
+# DATASHEET PLOTS AND TABLES
 # The model bench at every corner gives the S11 curves, the minima of both
 # model and transistors, and the model's noise against temperature. The
 # drift bench gives the transistors' noise at -40, 27 and 85 C with the code
-# picked at 27 C, on the nominal and both detuned boards.
+# picked at 27 C, on the nominal and both detuned boards. The touchstone
+# bench gives Sdd at 433.92 MHz at each corner's picked code, and the pins
+# bench runs at each corner with that code. The enable bench sweeps en and
+# times the power-down at every corner, and the power bench runs at tt over
+# the supply range.
 datasheet: venv extract
 	signoff sim signoff/soatune.toml model --samples 0 -j $(JOBS) --out build/datasheet/model
 	signoff sim signoff/soatune.toml drift --samples 0 -j $(JOBS) --at temp=-40,27,85 --out build/datasheet/drift
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet/model/spec/model build/datasheet/drift/spec/drift
+	signoff sim signoff/soatune.toml touchstone --samples 0 -j $(JOBS) --out build/datasheet/touchstone
+	$(PYTHON) benches/touchstone_table.py build/datasheet/touchstone/spec/touchstone > build/datasheet/touchstone.txt
+	cat build/datasheet/touchstone.txt
+	@for corner in $(CORNERS); do \
+		code=$$(sed -n "s/^$$corner: code=\([0-9]*\),.*/\1/p" build/datasheet/touchstone.txt); \
+		test -n "$$code" || { echo "datasheet: no picked code at $$corner"; exit 1; }; \
+		signoff sim signoff/soatune.toml pins --corner $$corner --at code=$$code --samples 0 -j 1 \
+			--out build/datasheet/pins/$$corner || exit 1; \
+	done
+	signoff sim signoff/soatune.toml enable --samples 0 -j $(JOBS) --out build/datasheet/enable
+	signoff sim signoff/soatune.toml power --corner tt --at vdd=1.71,1.8,1.89 --samples 0 -j $(JOBS) \
+		--out build/datasheet/power
 	$(MAKE) layout-png
 
 # SUPPLY AND COMMON MODE UNDER DRIVE

@@ -27,11 +27,10 @@ set num_threads=1
 set wr_singlescale
 option noinit
 
-* Plain trapezoidal steps ring on the pad diodes behind the gate coils and
-* stop on a timestep too small at the gate coil (tt, -14 to -12 dBm). Damping
-* them with xmu costs gain: 0.3 dB at xmu=0.4 and 0.8 dB at 0.2 at -40 dBm,
-* and 0.4 still stopped at ss_cold. Gear integration runs every step and
-* reads within 0.04 dB of the plain trapezoidal gain.
+* Gear integration came in while the steps stopped in the pad diodes, whose
+* cause was their charge step (board/board.spice). With the pad fixed, plain
+* trapezoidal steps also run through compression at tt and read 0.03 dB more
+* gain and a P1dB 0.03 dB lower, so Gear stays.
 option method=gear
 
 * TIMING
@@ -54,18 +53,9 @@ let tmax = steps*longest*period
 * bench reads (2 dB peak to peak was 0.91 dB of the fundamental at ff_cold).
 * Each step's end is echoed to the log, where the bench reads it.
 *
-* Near compression, with the pads in, the transient has stopped on a
-* timestep too small at -10 to -14 dBm, at points that depend on the time
-* grid (ff_cold, some mismatch seeds and detuned boards, both blocks
-* extracted; doc/failures.rst). A transient that stops short of a step's
-* end ends the steps: the deck echoes drive_stopped with the step and the
-* time reached, and the bench uses the steps completed before it, or fails
-* when they do not reach 1 dB of compression.
-*
 * The loop vectors are made here, in the constants plot, so that they
 * outlive every new plot.
 let step = 0
-let stopped = 0
 let reference = 0
 let ratio = 0
 let tend = 0
@@ -98,9 +88,8 @@ while step < steps
     * may lie a little before tend; an eighth of a period allows for that.
     let reached = time[length(time) - 1]
     if reached < tend - period/8
-      echo "drive_stopped $&step $&reached"
-      let stopped = 1
-      break
+      echo "Error: the transient stopped at $&reached s in step $&step"
+      quit 1
     end
     let vout = v(outp) - v(outn)
     let late_from = tend - window*period
@@ -112,9 +101,6 @@ while step < steps
       let tend = tend + window*period
       let run = run + window
     end
-  end
-  if stopped = 1
-    break
   end
   echo "step_end $&step $&tend"
   let ratio = late/amplitude

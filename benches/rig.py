@@ -28,11 +28,6 @@ KEPT_PERIODS = 10
 # Lines of an ngspice log that void a run. A control-section error does not
 # change the exit status of ngspice, so the log itself is searched.
 FAILURE = re.compile(r"error|aborted|timestep too small|no such vector|not available|not found", re.IGNORECASE)
-# The large-signal deck echoes drive_stopped when its transient stops short
-# of a step's end. ngspice's own lines about that stop are then expected, and
-# only those; the bench uses the steps completed before it.
-DRIVE_STOPPED = re.compile(r"^drive_stopped (\d+) (\S+)\s*$", re.MULTILINE)
-STOP_LINES = re.compile(r"timestep too small|simulation aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -130,7 +125,7 @@ def write_deck(work, name, title, bodies, params=None, texts=()):
     return deck
 
 
-def simulate(work, deck, outputs, stale=(), stop_expected=False):
+def simulate(work, deck, outputs, stale=()):
     for output in outputs:
         (work.folder / output).unlink(missing_ok=True)
     for pattern in stale:
@@ -144,9 +139,8 @@ def simulate(work, deck, outputs, stale=(), stop_expected=False):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with status {result.returncode}, see {log}")
-    stopped = stop_expected and DRIVE_STOPPED.search(text)
     for line in text.splitlines():
-        if FAILURE.search(line) and not (stopped and STOP_LINES.search(line)):
+        if FAILURE.search(line):
             raise BenchError(f"{deck.name}: {line.strip()}")
     for output in outputs:
         if not (work.folder / output).is_file():
@@ -243,21 +237,14 @@ def large_signal(work, name, code, first_dbm, step_db=2.0, last_dbm=None):
               "periods": PERIODS, "window": SETTLE_WINDOW, "longest": LONGEST_STEP,
               "settle_db": SETTLE_DB}
     deck = write_deck(work, name, f"large signal at {work.corner}", ["large_signal.cir"], params)
-    simulate(work, deck, ["large"], stop_expected=True)
+    simulate(work, deck, ["large"])
 
-    data = measure.read_wrdata(work.folder / "large", 5)
+    data = measure.read_wrdata(work.folder / "large", 5, time=True)
     time, vout, vcm, supply, vddb = data.T
     text = deck.with_suffix(".log").read_text()
     ends = {int(step): float(end) for step, end in STEP_END.findall(text)}
     if sorted(ends) != list(range(len(ends))) or not ends:
         raise BenchError(f"{deck.name}: step ends missing from the log")
-    stopped = DRIVE_STOPPED.search(text)
-    if stopped:
-        step = int(stopped[1])
-        if step != len(ends):
-            raise BenchError(f"{deck.name}: the transient stopped in step {step}, after {len(ends)} completed steps")
-        print(f"{name}: the transient stopped at {float(stopped[2]) * 1e6:.4f} us in step {step} "
-              f"({first_dbm + step * step_db:g} dBm); the {step} steps before it are used", file=sys.stderr)
 
     period = 1.0 / trim.TARGET_HZ
     rows = {key: [] for key in Drive._fields[:5]}

@@ -17,7 +17,7 @@ def main():
     try:
         for code in CODES:
             path = folder / f"settle_code{code}"
-            data = measure.read_wrdata(path, 3)
+            data = measure.read_wrdata(path, 3, time=True)
             for column, name in ((1, "vcas"), (2, "out_cm")):
                 ripple = measure.ripple_pp(data[:, 0], data[:, column], WINDOW_START_S, STEP_LIMIT_S)
                 worst[name] = max(worst[name], ripple)

@@ -51,6 +51,9 @@ def run_node(work):
 def wake(work):
     node = run_node(work)
     period = 1.0 / trim.TARGET_HZ
+    # A coarser step moves the wake-up at ff_cold, where the gain creeps
+    # through the tolerance at about 0.005 dB a window. At period/32 it read
+    # 1.959 us there, against 1.936 us at period/64.
     step = period / 64
     stop = rises()[-1] + SEGMENT_S
     control = f""".control
@@ -67,7 +70,7 @@ wrdata wakeup vout v(xboard.inp) v(xboard.inn) v(xboard.iref) v({node})
     deck = rig.write_deck(work, "wakeup", f"wake-up from power-down at {work.corner}", ["wakeup.cir"],
                           params, [enable_source(), control])
     rig.simulate(work, deck, ["wakeup"])
-    data = measure.read_wrdata(work.folder / "wakeup", 6)
+    data = measure.read_wrdata(work.folder / "wakeup", 6, time=True)
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], data[:, 5]
 
 

@@ -28,11 +28,48 @@ rbond mid board 0.15
 * unconditioned: the operating point at ss_hot settled with 7 mA through a
 * reverse-biased diode after gmin stepping, and at 0.03 ohm the transient
 * at tt stopped on a timestep too small.
+* ngspice-45 steps a kit diode's sidewall charge by about 2 fC where the
+* diode is forward biased by fcs*php (0.145 V for the vss diode at 27 C),
+* although its capacitance is continuous there. Above that point the model
+* continues the sidewall charge with the bottom junction's constants. srcp
+* and srcn swing that far below vss near compression, and a transient that
+* meets the step stops on a timestep too small. Each kit diode therefore
+* has a sidewall-only pair beside it: one whose bottom constants are the
+* sidewall's, and one at m=-1 whose bottom constants are the kit's bottom
+* junction's. Their capacitances and currents cancel and their charges
+* differ by exactly the step, so the pad keeps the kit's C(V) and I(V).
+* tests/test_pad_charge.py shows the charge continuous with the pair and
+* stepped without it, in case a later ngspice mends the model.
+.subckt pad_diode_vss chip vss
+xkit vss chip sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102 rs_int=0
+dsidewall vss chip nd_sidewall area=50 pj=102
+dstep vss chip nd_sidewall_stepped area=50 pj=102 m=-1
+.model nd_sidewall d level=3 tlevc=1 area=1e12 cj=0 mj=0.037586 pb=0.29067 tpb=0.00099005
++ cjsw={8.5204e-011*1e-6*sw_func_nsd_pw_cj} mjsw=0.037586 php=0.29067 ctp=0.0002493 tphp=0.00099005
++ js=1e-30 jsw=0 n=1.0773 eg=0.92 xti=0.76 tref=30
+.model nd_sidewall_stepped d level=3 tlevc=1 area=1e12 cj=0 mj=0.295 pb=0.72468 tpb=0.001344
++ cjsw={8.5204e-011*1e-6*sw_func_nsd_pw_cj} mjsw=0.037586 php=0.29067 ctp=0.0002493 tphp=0.00099005
++ js=1e-30 jsw=0 n=1.0773 eg=0.92 xti=0.76 tref=30
+.ends pad_diode_vss
+
+* The diode to vdd steps at 0.5 V forward, with the chip node above vdd.
+.subckt pad_diode_vdd chip vdd
+xkit chip vdd sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102 rs_int=0
+dsidewall chip vdd pd_sidewall area=50 pj=102
+dstep chip vdd pd_sidewall_stepped area=50 pj=102 m=-1
+.model pd_sidewall d level=3 tlevc=1 area=1e12 cj=0 mj=0.24676 pb=1 tpb=0
++ cjsw={9.8717e-011*1e-6*sw_func_psd_nw_cj} mjsw=0.24676 php=1 ctp=3e-005 tphp=0
++ js=1e-30 jsw=0 n=1.3632 eg=1.05 xti=10 tref=30
+.model pd_sidewall_stepped d level=3 tlevc=1 area=1e12 cj=0 mj=0.33956 pb=0.6587 tpb=0.001671
++ cjsw={9.8717e-011*1e-6*sw_func_psd_nw_cj} mjsw=0.24676 php=1 ctp=3e-005 tphp=0
++ js=1e-30 jsw=0 n=1.3632 eg=1.05 xti=10 tref=30
+.ends pad_diode_vdd
+
 .subckt rf_bond chip board vdd vss
 cpadvdd chip vdd 198f
 cpadvss chip vss 212f
-xdvss vss chip sky130_fd_pr__diode_pw2nd_11v0 area=50 perim=102 rs_int=0
-xdvdd chip vdd sky130_fd_pr__diode_pd2nw_11v0 area=50 perim=102 rs_int=0
+xdvss chip vss pad_diode_vss
+xdvdd chip vdd pad_diode_vdd
 lbond chip mid {lbond_nominal}
 rbond mid board 0.15
 .ends rf_bond

@@ -3,7 +3,7 @@ soatune datasheet
 
 soatune is a fully differential low-noise amplifier for 433.92 MHz on SKY130. It is a source-degenerated cascode
 whose input resonance is trimmed back onto the band after the package and the board have moved it. Between the
-gate and source of each input transistor sit a fixed 0.73 pF MIM capacitor (Cfix) and a 5-bit binary-weighted
+gate and source of each input transistor sit a fixed 0.57 pF MIM capacitor (Cfix) and a 5-bit binary-weighted
 cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add capacitance and lower the
 resonance. A differential source follower drives the 100 ohm load of the next stage. The RF pins leave the die
 through the kit's analog pad with its ESD diode pair, and an enable pin powers the amplifier down between packets and
@@ -22,6 +22,10 @@ simulated extracted. Every figure below names the run that made it:
   nominal and both detuned boards (``signoff sim signoff/soatune.toml drift --at temp=-40,27,85``). The CI run holds
   the -40 and 85 C runs in the rows nf, s11_band and s21_trimmed_at_27c (and _detuned), and gives the same figures.
 - Core alone and follower: ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/sf_buffer.toml``.
+- S-parameters at 433.92 MHz, supply current against supply, enable levels, power-down time and pin capacitance:
+  ``signoff sim signoff/soatune.toml`` with the touchstone, power, enable and pins benches, each command given in its
+  section, on the working tree of commit 49a7baa plus the uncommitted changes of this session, both blocks
+  extracted. ``make datasheet`` runs the same benches again.
 
 Block diagram
 -------------
@@ -32,7 +36,7 @@ One half is shown; the other is its mirror image. Parts left of the pins are the
 
    board                                   |  chip (lna)
    50R -- Cb 100p -- Lg 46.5n -- bond --> inp --+---------- gate M1p     cascode M2p (vcas) -- dp -- RL 175R -- vdd
-                                                |  Cfix 0.73p + trim bank p |                  |
+                                                |  Cfix 0.57p + trim bank p |                  |
                             iref -- Rb 44k -----+  (gate to source)         |                follower M3p -- outp --+
    gnd -- Ls 6.2n -- bond --> srcp ----------------------------------------+ source M1p      sink M4p+M5p       100R diff
                                                                                       (gate AC-coupled to dn)   |
@@ -70,6 +74,8 @@ Condition              Range
 Supply                 1.71 to 1.89 V
 Temperature            -40 to 85 C
 Reference current      50 uA, sourced from vdd by a pfet mirror with at least 0.45 V
+en, low                at most 0.5 V
+en, high               at least 1.2 V
 Load                   100 ohm differential on outp and outn, DC-coupled
 Source                 100 ohm differential, through the application board below
 =====================  ==============================================================
@@ -122,6 +128,110 @@ cd3c270, except the input P1dB row, which is from ``signoff sim signoff/soatune.
 ``make montecarlo`` was last run on release 1 (the core extracted, the follower its schematic, no pads and no
 power-down) and not again for this release. Over 100 seeds at tt every binding figure then held in every sample.
 
+Supply current
+--------------
+
+The power bench ramps the supply with no input and averages the last 20 us of a 100 us run at codes 0 and 31, and
+gives the larger. The current counts the supply and the 50 uA reference. At tt over the supply range:
+
+===============================  =====  =====  =====
+Supply (V)                       1.71   1.80   1.89
+===============================  =====  =====  =====
+Supply and reference (mA)        5.82   5.85   5.87
+Power (mW)                       9.95   10.52  11.10
+===============================  =====  =====  =====
+
+The run is ``signoff sim signoff/soatune.toml power --corner tt --at vdd=1.71,1.8,1.89 --samples 0 -j 3 --out
+build/helpers/docs/power_supply``. ``--at vdd`` replaces the corner's supply: signoff writes ``.param vdd`` after the
+deck's own default, the last definition wins, and each run's deck and log name its supply. The current is the power
+divided by the supply. The 1.8 V figure matches the CI run's 10.52 mW.
+
+S-parameters at 433.92 MHz
+--------------------------
+
+The differential two-port at each corner's picked code, at 100 ohm on both ports, with the application board at the
+input and the output ports behind 10 nF bench DC blocks:
+
+=============  ====  ========  ========  ========  ========
+Corner         Code  S11 (dB)  S21 (dB)  S12 (dB)  S22 (dB)
+=============  ====  ========  ========  ========  ========
+tt             10    -27.0     16.31     -84.1     -13.6
+ss_hot         7     -22.5     16.41     -83.1     -17.6
+ss_cold        8     -41.6     18.00     -83.9     -12.6
+ff_cold        14    -37.9     16.33     -82.3     -10.6
+ss_hot_lowres  12    -23.0     14.26     -85.0     -16.1
+=============  ====  ========  ========  ========  ========
+
+The touchstone bench writes Sdd of all 32 codes from 10 MHz to 3 GHz in 2 MHz steps. benches/touchstone_table.py
+picks the code from the S11 curves with the product's trim procedure and interpolates each term at 433.92 MHz on its
+complex value. The codes are those of the CI run, and S21 agrees with its row within 0.01 dB. The output match is
+worst at ff_cold, where the follower's output impedance lies furthest below 50 ohm a side (Pin capacitance and
+admittance below). The run, without make, is::
+
+   signoff sim signoff/soatune.toml touchstone --samples 0 -j 2 --out build/helpers/docs/touchstone
+   build/venv/bin/python benches/touchstone_table.py build/helpers/docs/touchstone/spec/touchstone
+
+``soatune-trim build/helpers/docs/touchstone/spec/touchstone/CORNER/code*.s2p`` prints the same code.
+
+Pin capacitance and admittance
+------------------------------
+
+The pins bench (benches/pins.sp) places the parts of the application board at the top level, with a meter in every
+die pin, and runs with en high, the reference on and no input. An AC test voltage goes into one pin's meter at a
+time, and the chip's admittance is the meter's current over the pin voltage on the chip side. Each chip figure
+therefore holds both blocks extracted and the estimated wires between them, without the pad or the bond wire, with
+every other pin on its board network. The RF pins are read at 433.92 MHz at the corner's picked code and given as a
+parallel R and C, where a negative C is an inductive pin. The pad figure is the kit's pad alone at the pin's bias:
+its metal (198 fF to the supply and 212 fF to ground) and both ESD diodes, with the rails at AC ground, as the model
+bench reads it.
+
+=================================  ==========  ==========  ==========  ==========  =============
+Pin and figure                     tt          ss_hot      ss_cold     ff_cold     ss_hot_lowres
+=================================  ==========  ==========  ==========  ==========  =============
+Picked code                        10          7           8           14          12
+inp, parallel R (ohm)              431         463         404         401         453
+inp, parallel C (pF)               2.18        2.19        2.12        2.11        2.18
+inn, parallel R (ohm)              432         464         405         402         455
+inn, parallel C (pF)               2.17        2.18        2.11        2.10        2.17
+srcp, parallel R (ohm)             63.4        63.0        66.6        60.4        62.7
+srcp, parallel C (pF)              -10.48      -9.15       -12.12      -12.78      -9.17
+srcn, parallel R (ohm)             62.2        61.9        65.1        59.3        61.6
+srcn, parallel C (pF)              -10.56      -9.21       -12.22      -12.88      -9.23
+Pad on a gate pin (fF)             489         500         496         478         500
+Pad on a source pin (fF)           494         506         501         481         506
+outp, output impedance (ohm)       32.9+j2.5   38.6+j2.5   31.2+j3.0   27.3+j3.3   36.6+j2.0
+outn, output impedance (ohm)       32.9+j2.5   38.6+j2.5   31.2+j3.0   27.3+j3.3   36.6+j2.0
+en, C at 1 MHz (fF)                20.3        20.1        20.3        20.5        20.1
+iref, parallel R at 1 MHz (ohm)    1054        1168        916         907         1154
+iref, parallel C at 1 MHz (pF)     4.94        4.82        5.05        5.08        5.21
+=================================  ==========  ==========  ==========  ==========  =============
+
+- inp and inn are the gate side of the input loop, with the source pin on its coil. With the pad and the board's
+  gate coil they set the match.
+- srcp and srcn are inductive: at tt, 63 ohm in parallel with 12.8 nH.
+- outp and outn are the follower's output impedance in series form, with the 100 ohm load and the other output in
+  place. The reactance is 0.7 to 1.2 nH.
+- iref sits on the reference diode (MB under M2R), so its parallel R is about 1 kohm.
+- The board model gives the trim, iref and supply pads 0.3 pF to vss each, which the chip figures leave out.
+
+The trim pins are read at 1 MHz with every bit low (code 0) and every bit high (code 31). Each holds the gates of its
+bit's switches in both banks and their wiring, and with the bit high the switch channels add to it. The figures are
+at tt, and the other corners lie within 2% of them.
+
+========  ==============  ===============
+Pin       Bit low (fF)    Bit high (fF)
+========  ==============  ===============
+t4        149             233
+t3        88              130
+t2        57              78
+t1        41              52
+t0        30              35
+========  ==============  ===============
+
+Each corner is one run with its picked code, ``signoff sim signoff/soatune.toml pins --corner CORNER --at code=CODE
+--samples 0 -j 1 --out build/helpers/docs/pins_CORNER``. The deck's own default is code 10, and ``--at code``
+replaces it as ``--at vdd`` replaces the supply.
+
 Power-down and wake-up
 ----------------------
 
@@ -129,6 +239,53 @@ With en low, the headers of the followers and of the cascode bias are off, the o
 at vss by nfet pull-downs, and the board's reference is off. The supply and reference currents together are 1.2 nA at
 tt and at most 3.2 nA at any configured corner (rows shutdown_current, at most 1 uA at tt, and
 shutdown_current_corners, at most 10 uA).
+
+Enable input
+~~~~~~~~~~~~
+
+en drives the gates of two inverters, one in the bias mirror and one in the follower, and has no hysteresis. The
+enable bench (benches/enable.sp) feeds en from 100 ohm with 1 ns edges through a bond wire, at code 16. Its DC sweep
+takes en from 0 V to the supply and back with the reference held on, so that the levels are the amplifier's own and
+not those of the board's reference switch, and it reads the supply current alone:
+
+==========================================  =====  ======  =======  =======  =============
+en sweep                                    tt     ss_hot  ss_cold  ff_cold  ss_hot_lowres
+==========================================  =====  ======  =======  =======  =============
+Supply current above 1 uA from (V)          0.56   0.55    0.66     0.59     0.55
+Half the en-high current at (V)             0.91   0.89    0.82     0.92     0.89
+Within 1% of the en-high current from (V)   0.97   0.91    0.83     1.08     0.91
+Supply current with en high (mA)            5.80   5.75    5.38     5.88     5.76
+==========================================  =====  ======  =======  =======  =============
+
+The sweeps up and down cross half the current at the same level at every corner. We give VIL max = 0.5 V and VIH
+min = 1.2 V over the whole supply range, 50 mV below the lowest level at which the current starts (0.55 V at ss_hot)
+and 120 mV above the highest at which it has settled (1.08 V at ff_cold). Between the two the amplifier is partly
+biased, so en should cross that range only on an edge.
+
+Power-down time
+~~~~~~~~~~~~~~~
+
+In the transient of the same bench the reference follows en. en rises at 0.1 us and falls at 6.1 us, once the
+amplifier is awake. The power-down time runs from en crossing half the supply at the pin to the last moment at which
+the supply and reference current exceeds 1 uA, or either output lies more than 10 mV from the die's vss:
+
+==========================================  =====  ======  =======  =======  =============
+Power-down after en falls                   tt     ss_hot  ss_cold  ff_cold  ss_hot_lowres
+==========================================  =====  ======  =======  =======  =============
+Outputs within 10 mV of vss (ns)            11     16      11       8        16
+Supply and reference under 1 uA (ns)        152    187     174      125      140
+==========================================  =====  ======  =======  =======  =============
+
+The outputs swing briefly below vss as the pull-downs take them, and the time includes that. The supply current
+takes longer, because the follower's sink gates empty slowly through their 22 kohm bias resistors and, until they
+have, draw current from vdd through the loads and the cross-drive capacitors. The amplifier is powered down within
+0.19 us of en falling at every corner.
+
+All five corners are one run, ``signoff sim signoff/soatune.toml enable --samples 0 -j 3 --out
+build/helpers/docs/enable``.
+
+Wake-up
+~~~~~~~
 
 When en rises, the precharge drives both gates from twenty times a copy of the reference, with the gates tied
 together, until a comparator of the gate with the iref node sets a latch; the 100 pF DC blocks are then charged and
@@ -145,7 +302,7 @@ Again after 100 ns off (us)            0.74      0.83      0.99      1.91      1
 Again after 1 us off (us)              0.76      0.90      1.01      1.94      1.66
 =====================================  ========  ========  ========  ========  =============
 
-The figures are from the same run. Keep en low for at least 100 ns: pulses shorter than about 30 ns end the next
+The wake-up figures are from the CI run. Keep en low for at least 100 ns: pulses shorter than about 30 ns end the next
 precharge early (P3 in doc/design_review.rst). Switch iref on within 1 us of en rising and off with en low; the
 supply current with en low counts the board's reference, which follows en.
 
@@ -289,11 +446,13 @@ Trim procedure
 The part is trimmed once, on the production board, at a test temperature of 27 C (the section Over temperature after
 a trim at 27 C gives the figures that follow from -40 to 85 C):
 
-1. Sweep the differential S11 of every code (32 sweeps), or of the codes that bisection asks for (at most 14), from
+1. Sweep the differential S11 of every code (32 sweeps), or of the codes that bisection asks for (one at a time), from
    300 to 600 MHz with 1 MHz steps, and save each as a one-port Touchstone file (``code07.s1p``) or a two-port file
    of Sdd (``code07.s2p``) whose name ends in the code.
-2. Run ``soatune-trim FILE...`` on the 32 files, or ``soatune-trim --bisect FILE...`` on the files that bisection
-   needs. The procedure prints the code and exits 0.
+2. Run ``soatune-trim FILE...`` on the 32 files. In bisection, run ``soatune-trim --bisect FILE...`` on the files
+   swept so far (none at first). It exits 3 with the line ``next code N`` while it needs one more sweep, and the test
+   program sweeps that code and runs it again. The procedure prints the code and exits 0 when the part trims, and
+   exits 1 with one line naming the fault when it is rejected. Exit 2 is a usage error.
 3. Write the code to the trim pins (t4 is the MSB).
 
 Each curve's minimum comes from a parabola through the lowest sample and its two neighbours in the ratio of
@@ -305,8 +464,12 @@ or neighbour whose minimum is edge-limited, for minima that do not fall as the c
 broken bank), for a bit that fails the bank test, and for an end code that misses the band. Such a part fails test.
 
 Bisection reads the codes of a binary search for the first minimum at or below 433.92 MHz (6 sweeps), both
-neighbours of the code nearest the target, and codes 0, 1, 2, 4, 8 and 16 for the bank test. Each bit's step in
-1/f^2 of the minimum must lie within 35% of its weight times the median unit step. On the extracted core at tt the
+neighbours of the code nearest the target, and the codes of the bank test, at most 14 sweeps on a part whose code 0
+lies inside the sweep. The bank test reads each bit between the lowest code with that bit clear whose minimum lies
+inside the sweep and the code one weight above it. These are codes 0, 1, 2, 4, 8 and 16 when code 0 lies inside the
+sweep. When a short loop puts the low codes above 600 MHz, the pairs move up to the first codes inside the sweep, and
+bisection needs about one more sweep for each code above it. Each bit's step in 1/f^2 of the minimum must lie within
+35% of its weight times the median unit step, and a bit with no pair inside the sweep fails the part. On the extracted core at tt the
 five bits read 0.95, 0.99, 1.00, 1.01 and 1.01 of their weights (touchstone bench at tt, release-1 core). Bisection
 therefore finds a stuck, open or swapped bit, and a swapped pair of files around the picked code. It cannot see
 the codes it does not read: a fault that shows only in a combination of bits (a short between two bit nodes, say),
@@ -350,3 +513,22 @@ vss                        two bond wires to board ground
 
 The outputs have no bond wires, because the 100 ohm load stands for the next stage on chip. ``make touchstone``
 writes the differential two-port S-parameters of every code at every corner to build/touchstone/ for link budgets.
+
+Not characterised
+-----------------
+
+The following are left out of this release, and no figure above covers them:
+
+- ESD rating. The RF pins carry the kit's analog pad with its two ESD diodes, but no ESD test or discharge model has
+  been run, so no HBM or CDM rating is given. The other pins (t4..t0, en, iref, outp, outn and the supplies) have no
+  ESD device in the simulated design.
+- Absolute maximum ratings. Every transistor is one of the kit's 1.8 V devices, so the kit's limits for those
+  devices apply to every pin and to the supply, and no rating beyond them is given. The largest input run is -10 dBm
+  of available power, in the P1dB sweep.
+- Power-up with en high. It is left to a later release. The power and settling benches ramp the supply with en tied
+  to it only to reach their operating points, and no wake-up time, precharge behaviour or supply current is given
+  for that case.
+- en edges slower than 1 ns. Every bench drives en with 1 ns edges.
+- Linearity other than the input P1dB (intercept points and blocking), and rejection of supply noise at RF.
+- Mismatch at corners other than tt, and a Monte Carlo run on this release.
+- Reliability over life (electromigration and device ageing).

@@ -382,3 +382,80 @@ decks, not kept), and then with the benches named in the last column.
      - costs a row (cannot be shown)
      - The gain step comes with its own issue.
      - Open, under gain_step in signoff/pending.
+
+Review after the first release-2 step
+-------------------------------------
+
+The landed pads, power-down and drawn follower were read again as a design, and the trim command and documents as a
+user would meet them. The CI budget was then costed from measured run times. These are the findings of that review
+that this step closes. The supply-good detector, the follower's vss return and the board's reference switch follow
+with their own step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 24 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - The p1db transient stopped on a timestep too small at ff_cold (-10 dBm), on 5 of 10 seeds at tt and on 6 of 10
+       detuned boards, or crawled past the bench's 30 minutes, so four met rows stood in signoff/pending and CI ran
+       near an hour. The cause is ngspice-45's diode model, which steps a pad diode's sidewall charge by about 2 fC
+       where the diode is forward biased by fcs*php (0.12 to 0.18 V for the vss diode), while srcp and srcn swing that
+       far below vss near compression.
+     - blocks four rows, doubles CI
+     - Each kit diode of every pad carries a pair of sidewall-only diodes (board/board.spice) that removes exactly the
+       step and keeps the kit's C(V) and I(V). The large-signal deck fails a transient that stops again, in place of
+       using the steps before it (doc/failures.rst, Power steps stopping in the pad diodes).
+     - tests/test_pad_charge.py (make test): the charge steps without the pair and is continuous with it, at -40, 27
+       and 85 C. ip1db, ip1db_mismatch, ip1db_detuned and sf_buffer's ip1db, met in CI_P1DB.
+   * - R47
+     - A .s2p sweep in falling frequency was refused as not a 2-port Touchstone file (scikit-rf reads a falling
+       frequency as the start of noise data), while the same sweep as .s1p picked right.
+     - rejects a fair sweep
+     - The reader puts the data rows of a falling file in rising order before scikit-rf reads it. Noise data after
+       the sweep is still refused as a garbled line.
+     - tests/test_trim.py: the same .s2p sweep in either order gives the same code, falling files keep every row in
+       each data format, and missing, empty, truncated, garbled and noise-carrying files fail in both orders.
+   * - R48
+     - soatune-trim --bisect asked for its next code with exit 1, the status of a rejected part.
+     - misleads a test program
+     - Exit 3 with the line "next code N" on standard output. 0 stays a trimmed part (the code printed), 1 a rejected
+       part and 2 a usage error.
+     - tests/test_trim.py through the installed command, from another folder: a part that trims, one with code 0
+       above the sweep, a stuck bit and swapped neighbours, each swept code by code as the command asks.
+   * - R49
+     - The README had no set-up or quick-test lines and named only make check (about an hour). Cfix was given as
+       0.73 pF against about 0.57 pF in the netlist, the bank unit as 5.3 um against 5.5 um, and the model-agreement
+       figures named no run. The datasheet lacked S12 and S22, the enable pin's levels and timing, supply current
+       against supply, the pins' capacitance and any statement of ESD and maximum ratings.
+     - misleads a user
+     - A getting-started section in the README (make run, make test, then make check), the figures corrected from
+       the netlists and named runs, and the missing datasheet sections.
+     - Reading the README and doc/datasheet.rst against ip/input_pair.spice, ip/trim_bank.spice and the runs each
+       figure names.
+   * - R50
+     - The bank test read every bit against code 0, so a part whose code 0 lay above the sweep was refused although a
+       code near 31 was in the band and every row held.
+     - rejects parts that trim
+     - Each bit is read between the lowest code with that bit clear whose minimum lies inside the sweep and the code
+       one weight above it (codes 0, 1, 2, 4, 8 and 16 when code 0 is inside the sweep). A bit that has no such pair
+       is named.
+     - tests/test_trim.py: parts with code 0 above the sweep trim, in the full sweep and in bisection, and each bit
+       stuck at 0 or 1 is named with its pair on such a part and on a normal one. The old case of a 400 to 470 MHz
+       sweep that the bank test refused now trims and stands as a listed miss (xfail).
+   * - R51
+     - The wakeup bench failed with "time: not strictly increasing" when ngspice printed two time points alike at an
+       en edge (tt, seed 3), so a sound run read as not measured. No run showed the wake-up under mismatch.
+     - a sound run fails, a spread unseen
+     - CI_R51_FIX
+     - CI_R51_COVER
+   * - R52
+     - CI was costed at about 17,600 CPU-s from a run on a loaded machine, too much for 120 minutes on two cores.
+       Measured alone, CI with the pad fix took 1106 s on 8 cores and 6,780 CPU-s, and the wakeup bench 350 s a corner.
+     - costs the CI aim
+     - CI_R52_FIX
+     - .ci/run prints its wall time and the CPU time of everything it ran (bash's times). CI_R52_COVER

@@ -276,19 +276,20 @@ Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up f
   above the supply, the outputs at 0.29 and 0.99 V and the die's vss at 14 mV. The point at which Newton fails is not
   an extreme of any node that was printed.
 
-- Cause: not found. The stops came with the pads (release 1 had none, and the ff_cold deck without the pad diodes
-  ran through), only near compression, at points that depend on the time grid, and no option tried moved them. The bench also read such a
-  stop as a step that never settles, which is fixed.
-- Fix, in part: the steps stop at 3 dB of peak-to-peak compression as before, and a transient that stops short of a
-  step's end ends the steps. The deck echoes the step and the time reached, and the bench uses the steps completed
-  before it, or fails when they do not reach 1 dB of compression. ss_cold then gives -12.85 dBm from the steps before
-  the stop.
-- Still open: at ff_cold the stop comes before compression, and a grid of steps from -41 dBm, which ran ff_cold
-  through -7 dBm, left ss_hot crawling at -13 dBm until the bench's 30-minute limit. In the run of
-  ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270, on the grid from -40 dBm, tt, ss_hot and ss_cold
-  gave -9.24, -11.34 and -12.85 dBm; ff_cold stopped at -10 dBm and ss_hot_lowres did not finish; 5 of 10 mismatch
-  seeds at tt stopped at -12 dBm and the other 5 gave -9.25 to -9.48 dBm. The CI run of the same tree gave the same
-  figures, and on the detuned boards 4 of 10 figures (-7.19 to -13.71 dBm); 3 detuned runs stopped at -12 or -14 dBm
-  and 3 did not finish in the bench's 30 minutes. The input P1dB rows of both configurations stand in signoff/pending. Where measured, the figure
-  lies 11 dB or more above its -25 dBm limit, so the open question is the bench's integration through the pad diodes,
-  not the amplifier's compression.
+- Cause, found later: ngspice-45's diode model steps the charge of a diode with a sidewall where the diode is
+  forward biased by fcs*php, although its capacitance stays continuous there, because above that point the model
+  continues the sidewall charge with the bottom junction's constants. For the pad's vss diode (pw2nd_11v0, 50 um2 and
+  102 um) the step is 2.3 fC at 0.1785 V forward at -40 C, 2.2 fC at 0.1453 V at 27 C and 2.1 fC at 0.1166 V at
+  85 C (a 10 ns forward ramp across one diode, its charge read as the integral of its current). srcp and srcn swing
+  0.15 to 0.18 V below vss near compression, and a node whose swing just reaches that point and turns back has no
+  solution for the time step. That is why the stops followed the time grid and no solver option moved them.
+- Fix: every kit diode of the pad carries a pair of sidewall-only diodes beside it (board/board.spice). One has the
+  sidewall's constants in place of the bottom junction's, and the other, at m=-1, the kit's bottom constants, so the
+  two cancel in capacitance and current and their charges differ by exactly the step. The pad keeps the kit's C(V)
+  and I(V). tests/test_pad_charge.py, run by make test, shows the charge stepped without the pair and continuous with
+  it, for the vss diode at -40, 27 and 85 C and for the vdd diode (whose step lies at 0.5 V above vdd) at -40 and
+  85 C, in case a later ngspice mends the model. The large-signal deck no longer
+  ends the steps where the transient stops: a stop fails the run again.
+- With the fix, ``signoff sim signoff/soatune.toml p1db --corner ff_cold --samples 0`` runs through 3 dB of
+  compression on the nominal and both detuned boards in about 110 s a run (-7.89 dBm at ff_cold), where it stopped at
+  -10 dBm before. The CI figures of every corner, seed and board are in the README.

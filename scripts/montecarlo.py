@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""usage: montecarlo.py --samples N [--runs FOLDER] [--output FILE]"""
+"""usage: montecarlo.py --samples N [--samples-of BENCH=N] [--runs FOLDER] [--output FILE]"""
 import argparse
 import csv
 import math
@@ -25,6 +25,12 @@ RELATIVE = 1e-9  # values.csv holds the printed numbers, so only float rounding 
 # FIGURES WITHOUT A SAMPLED ROW
 EXTRA = [{"figure": "rf.code", "unit": ""}]
 
+# The wake-up rows have no samples, so that CI runs the bench once a corner.
+# For such a bench signoff sim --samples adds a row without a name, which
+# values.csv leaves out, and each sample is held to the limit of the corner
+# rows.
+UNSAMPLED = ("wakeup",)
+
 LABELS = {
     "rf.code": "Picked code",
     "rf.nf_db": "Noise figure at 433.92 MHz",
@@ -37,6 +43,8 @@ LABELS = {
     "stability.k_min": "Least Rollett K, every code",
     "stability.delta_max": "Largest delta, every code",
     "p1db.ip1db_dbm": "Input P1dB",
+    "wakeup.wakeup_us": "Wake-up from power-down",
+    "wakeup.rewake_us": "Wake-up after 100 ns or 1 us off",
 }
 
 NUMBER_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -57,6 +65,7 @@ class Figure:
     maximum: float | None = None
     statistic: str = "worst"
     stretch: bool = False
+    sampled: bool = True  # the row has samples of its own
 
     @property
     def label(self):
@@ -155,15 +164,20 @@ def corner(config, root=ROOT):
 
 
 def figures(config, root=ROOT):
+    rows = entries(config, "spec", root)
+    sampled = [row for row in rows if row.get("samples")]
+    if not sampled:
+        raise SummaryError(f"{config}: no row with samples")
+    unsampled = [row for row in rows if not row.get("samples") and row["figure"].partition(".")[0] in UNSAMPLED]
+
     found = []
-    for row in EXTRA + [row for row in entries(config, "spec", root) if row.get("samples")]:
+    for row in EXTRA + sampled + unsampled:
         bench, _, name = row["figure"].partition(".")
         if not bench or not name:
             raise SummaryError(f"row {row.get('name')}: figure {row['figure']!r} is not BENCH.NAME")
         found.append(Figure(bench, name.lower(), row.get("name", ""), row.get("unit", ""), row.get("min"),
-                            row.get("max"), row.get("statistic", "worst"), row.get("stretch", False)))
-    if len(found) == len(EXTRA):
-        raise SummaryError(f"{config}: no row with samples")
+                            row.get("max"), row.get("statistic", "worst"), row.get("stretch", False),
+                            row not in unsampled))
     return found
 
 
@@ -255,6 +269,13 @@ def agree(summary, table, samples):
     if not figure.row:
         return
     saved_rows = table.get(figure.row)
+    if not figure.sampled:
+        # signoff judged the row on the nominal run alone.
+        saved = [value for where, value in saved_rows or [] if where == CORNER]
+        if summary.nominal is not None and (len(saved) != 1 or not close(saved[0], summary.nominal)):
+            raise SummaryError(f"values.csv: row {figure.row} at {CORNER} gives {saved}, "
+                               f"the nominal run {summary.nominal}")
+        return
     if summary.failed:
         if saved_rows:
             raise SummaryError(f"values.csv holds row {figure.row}, though {len(summary.failed)} runs gave no value")
@@ -285,9 +306,12 @@ def agree(summary, table, samples):
         raise SummaryError(f"values.csv: row {figure.row} gives {theirs}, the run folders {mine}")
 
 
-def collect(runs, wanted, samples):
+def collect(runs, wanted, default, counts=None):
+    """Summaries of the runs, with samples for each bench unless counts
+    ({bench: samples}) gives another number."""
     summaries = [Summary(figure) for figure in wanted]
     for bench in dict.fromkeys(figure.bench for figure in wanted):
+        samples = (counts or {}).get(bench, default)
         folder = run_folder(runs, bench).parent
         if not folder.is_dir():
             raise SummaryError(f"{folder}: no runs of bench {bench}")
@@ -333,28 +357,64 @@ def simple_table(header, rows):
     return lines + [rule]
 
 
+def series(words):
+    return ", ".join(words[:-1]) + " and " * (len(words) > 1) + words[-1]
+
+
 def run_name(seed):
     return "nominal" if seed == 0 else f"sample {seed}"
 
 
-def render(summaries, samples, typical, jobs=JOBS):
+RESULT_HEADER = ["Figure", "Limit", "Nominal", "Samples", "Mean", "Sigma", "Least", "Greatest", "Bound", "Misses",
+                 "Status"]
+
+
+def result_row(summary):
+    figure = summary.figure
+    values = list(summary.values.values())
+    limited = figure.minimum is not None or figure.maximum is not None
+    status = summary.status or "no limit"
+    return [figure.label, figure.limit or "none", number(summary.nominal), str(summary.count),
+            number(summary.mean), number(summary.sigma, 3), number(min(values, default=None)),
+            number(max(values, default=None)), number(summary.bound),
+            str(len(summary.missed)) if limited else "", status + ", stretch" * figure.stretch]
+
+
+def render(summaries, samples, typical, jobs=JOBS, counts=None):
     benches = list(dict.fromkeys(summary.figure.bench for summary in summaries))
+    counts = {bench: (counts or {}).get(bench, samples) for bench in benches}
     conditions = f"{typical['process']} models, {typical['vdd']:g} V, {typical['temp']:g} C"
     lines = [STAMP, "", "Mismatch at typical", "===================", ""]
+    if len(set(counts.values())) == 1:
+        lines.append(f"Each bench was run over {counts[benches[0]]} mismatch samples at {CORNER} ({conditions}), "
+                     "one bench after another")
+    else:
+        lines.append(f"Each bench was run over the mismatch samples that its command gives, at {CORNER} "
+                     f"({conditions}),")
+        lines.append("one bench after another")
+    lines += [f"and with at most {jobs} simulations at a time, by make montecarlo:", ""]
+    lines += [f"- ``signoff sim signoff/soatune.toml {bench} --corner {CORNER} --samples {count} -j {jobs}``"
+              for bench, count in counts.items()]
+    trimmed = [bench for bench in benches if bench not in UNSAMPLED]
     lines += [
-        f"Each bench was run over {samples} mismatch samples at {CORNER} ({conditions}), one bench after another",
-        f"and with at most {jobs} simulations at a time, by make montecarlo:",
         "",
+        "The seeds are 1 to the number of samples, fixed by signoff. The core (input pair, trim banks and bias",
+        "mirror) is simulated from its drawn layout, extracted with its capacitances and with the fingers of each",
+        "device joined back. The follower is its schematic with estimated wire loads, and the board is the nominal",
+        "one.",
     ]
-    lines += [f"- ``signoff sim signoff/soatune.toml {bench} --corner {CORNER} --samples {samples} -j {jobs}``"
-              for bench in benches]
+    if trimmed:
+        lines.append(f"Every figure of {series(trimmed)} is taken at the code that the trim procedure picked in the "
+                     "same run.")
+    lines.append("")
+    for bench in (bench for bench in benches if bench in UNSAMPLED):
+        lines += [
+            f"The rows of bench {bench} carry no samples in the specification, so signoff runs its samples for a",
+            "row without a name and keeps only the nominal run in values.csv. Every sample is held to the limit of",
+            "those rows.",
+            "",
+        ]
     lines += [
-        "",
-        f"The seeds are 1 to {samples}, fixed by signoff. The core (input pair, trim banks and bias mirror) is",
-        "simulated from its drawn layout, extracted with its capacitances and with the fingers of each device joined",
-        "back. The follower is its schematic with estimated wire loads, and the board is the nominal one. Every figure",
-        "is taken at the code that the trim procedure picked in the same run.",
-        "",
         "The nominal column is the run of the same command without mismatch. The commands also run the rows of the",
         "detuned board, which are not tabulated here. Sigma is the sample standard deviation. The bound is mean + 3",
         "sigma against an upper limit and mean - 3 sigma against a lower one, and every limit is the specification's",
@@ -366,19 +426,7 @@ def render(summaries, samples, typical, jobs=JOBS):
         "",
     ]
 
-    header = ["Figure", "Limit", "Nominal", "Samples", "Mean", "Sigma", "Least", "Greatest", "Bound", "Misses",
-              "Status"]
-    rows = []
-    for summary in summaries:
-        figure = summary.figure
-        values = list(summary.values.values())
-        limited = figure.minimum is not None or figure.maximum is not None
-        status = summary.status or "no limit"
-        rows.append([figure.label, figure.limit or "none", number(summary.nominal), str(summary.count),
-                     number(summary.mean), number(summary.sigma, 3), number(min(values, default=None)),
-                     number(max(values, default=None)), number(summary.bound),
-                     str(len(summary.missed)) if limited else "", status + ", stretch" * figure.stretch])
-    lines += simple_table(header, rows)
+    lines += simple_table(RESULT_HEADER, [result_row(summary) for summary in summaries])
     lines += ["", "Misses and failed runs", "----------------------", ""]
 
     missed = [summary for summary in summaries if summary.missed]
@@ -410,21 +458,32 @@ def render(summaries, samples, typical, jobs=JOBS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Tabulate the mismatch runs of make montecarlo.")
     parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--samples-of", action="append", default=[], metavar="BENCH=N",
+                        help="another number of samples for one bench")
     parser.add_argument("--jobs", type=int, default=JOBS)
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--output", type=Path, default=OUTPUT)
     args = parser.parse_args(argv)
-    if args.samples < 2:
-        parser.error("--samples takes 2 or more")
+    counts = {}
+    for word in args.samples_of:
+        bench, _, count = word.partition("=")
+        if not bench or not count.isdigit():
+            parser.error(f"--samples-of takes BENCH=N, got {word!r}")
+        counts[bench] = int(count)
+    if min([args.samples, *counts.values()]) < 2:
+        parser.error("--samples and --samples-of take 2 or more")
 
     try:
         typical = corner(args.config)
-        summaries = collect(args.runs, figures(args.config), args.samples)
+        wanted = figures(args.config)
+        if missing := [bench for bench in counts if not any(figure.bench == bench for figure in wanted)]:
+            raise SummaryError(f"{args.config}: no row to tabulate for bench {missing[0]}")
+        summaries = collect(args.runs, wanted, args.samples, counts)
     except SummaryError as error:
         print(f"montecarlo: {error}", file=sys.stderr)
         return 2
-    args.output.write_text(render(summaries, args.samples, typical, args.jobs))
+    args.output.write_text(render(summaries, args.samples, typical, args.jobs, counts))
 
     bad = [summary for summary in summaries if not summary.good and not summary.figure.stretch]
     for summary in summaries:

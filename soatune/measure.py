@@ -238,9 +238,10 @@ def ripple_pp(t, v, start, step_limit=None):
 
 # NGSPICE OUTPUT
 
-def read_wrdata(path, columns=None):
+def read_wrdata(path, columns=None, time=False):
     """Rows of an ngspice wrdata file as a float array. Every non-blank line
-    must hold the same number of columns (columns, if given)."""
+    must hold the same number of columns (columns, if given). With time, the
+    first column is a transient's time (see merge_repeated_times)."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -264,4 +265,22 @@ def read_wrdata(path, columns=None):
 
     if not rows:
         raise MeasureError(f"{path}: no data")
-    return np.array(rows)
+    data = np.array(rows)
+    return merge_repeated_times(data, path) if time else data
+
+
+def merge_repeated_times(data, name="wrdata"):
+    """Rows of a transient with each repeated time reduced to its last row.
+    Next to a breakpoint such as a pwl edge, ngspice can print two points
+    with one time, either stored at that time or closer than the nine digits
+    that wrdata prints. Both are accepted solutions and the following steps
+    continue from the last, so the last is kept. A time that falls fails."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] < 1:
+        raise MeasureError(f"{name}: shape {data.shape}, expected rows of time and values")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        row = int(np.nonzero(steps < 0)[0][0]) + 1
+        raise MeasureError(f"{name}: row {row + 1}: time {data[row, 0]:.9g} s falls "
+                           f"below {data[row - 1, 0]:.9g} s")
+    return data[np.r_[steps > 0, True]]

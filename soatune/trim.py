@@ -1,7 +1,7 @@
+import io
 import math
 import re
 import sys
-import warnings
 from pathlib import Path
 from typing import NamedTuple
 
@@ -12,7 +12,7 @@ CODES = 32
 BAND_HZ = (433.05e6, 434.79e6)
 MATCH_DB = -10.0  # an end code beyond which the target lies must meet this over the band
 BITS = 5
-BANK_CODES = (0, 1, 2, 4, 8, 16)
+BANK_CODES = (0, 1, 2, 4, 8, 16)  # the bank test's codes when code 0 is inside the sweep
 # A bit's step may lie this far from its weight times the median unit step.
 # The drawn bank stays within 6% at tt, and a stuck, open or swapped bit
 # reads 0, 0.5 or 2.
@@ -22,9 +22,21 @@ _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 _NONFINITE = re.compile(r"[+-]?(nan|inf|infinity)$", re.IGNORECASE)
 _OPTION_UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
 
+# Exit statuses of soatune-trim
+TRIMMED = 0
+REJECTED = 1
+USAGE = 2
+NEXT_CODE = 3  # --bisect needs one more sweep
+
 
 class TrimError(ValueError):
     pass
+
+
+class CodeNeeded(Exception):
+    def __init__(self, code):
+        super().__init__(f"next code {code}")
+        self.code = code
 
 
 class Minimum(NamedTuple):
@@ -206,25 +218,55 @@ def _check_spans(spans, label, reference=None):
                   f"{_mhz(start)} to {_mhz(stop)} (truncated sweep)")
 
 
-def _bank_test(minima, label):
-    """Each bit's step in 1/f^2 of the S11 minimum against its weight. The
-    loop capacitance grows with the code by a fixed unit, so 1/f^2 rises
-    by the same amount for each unit."""
-    for code in BANK_CODES:
-        if minima[code].edge:
-            _fail(label(code), f"minimum {_describe(minima[code])} cannot be read by the bank test, "
-                  f"which needs codes {', '.join(map(str, BANK_CODES))} inside the sweep (edge-limited bank code)")
-    base = minima[0].freq_hz ** -2
-    steps = [(minima[1 << bit].freq_hz ** -2 - base) / (1 << bit) for bit in range(BITS)]
-    unit = float(np.median(steps))
-    if not unit > 0:
-        _fail(None, f"the bank test reads no step in at least three of the {BITS} bits "
-              f"(median step {unit:.3g} per unit, broken bank)")
-    for bit, step in enumerate(steps):
-        ratio = step / unit
-        if abs(ratio - 1) > STEP_TOLERANCE:
-            _fail(None, f"bit {bit} (t{bit}): code {1 << bit} steps the loop by {ratio * (1 << bit):.2f} "
-                  f"units against a weight of {1 << bit} (stuck or miswired bit)")
+def _bank_pairs(minimum, codes=CODES):
+    """For each bit, the lowest code with that bit clear whose minimum and
+    that of the code one weight above it both lie inside the sweep, as a
+    (low, high) pair, or None. minimum(code) gives a code's Minimum, so
+    bisection sweeps only the codes asked for. With codes 0 to 16 inside
+    the sweep the pairs hold codes 0, 1, 2, 4, 8 and 16."""
+    pairs = []
+    for bit in range(BITS):
+        weight = 1 << bit
+        pair = None
+        # No shortcut from the order of the minima here. A stuck bit breaks
+        # that order, and the search must still find the bit's own pair.
+        for low in range(codes - weight):
+            if not low & weight and minimum(low).edge is None and minimum(low + weight).edge is None:
+                pair = (low, low + weight)
+                break
+        pairs.append(pair)
+    return pairs
+
+
+def _bank_test(minima, label, codes=CODES):
+    """Each bit's step in 1/f^2 of the S11 minimum against its weight, read
+    between two codes that differ in that bit alone. The loop capacitance
+    grows with the code by a fixed unit, so 1/f^2 rises by the same amount
+    for each unit."""
+    pairs = dict(enumerate(_bank_pairs(minima.__getitem__, codes)))
+    found = {bit: pair for bit, pair in pairs.items() if pair}
+
+    # Judge the bits that have a pair before naming one without. A stuck bit
+    # can leave another bit with no pair inside the sweep, and the stuck bit
+    # is the fault to report. Three steps at least give a usable median.
+    if len(found) >= 3:
+        steps = {bit: (minima[high].freq_hz ** -2 - minima[low].freq_hz ** -2) / (high - low)
+                 for bit, (low, high) in found.items()}
+        unit = float(np.median(list(steps.values())))
+        if not unit > 0:
+            _fail(None, f"the bank test reads no step in at least {(len(steps) + 1) // 2} of the "
+                  f"{len(steps)} bits (median step {unit:.3g} per unit, broken bank)")
+        for bit, (low, high) in found.items():
+            ratio = steps[bit] / unit
+            if abs(ratio - 1) > STEP_TOLERANCE:
+                _fail(None, f"bit {bit} (t{bit}): code {high} steps the loop by {ratio * (high - low):.2f} "
+                      f"units from code {low} against a weight of {high - low} (stuck or miswired bit)")
+
+    for bit, pair in pairs.items():
+        if pair is None:
+            _fail(None, f"bit {bit} (t{bit}): no two codes {1 << bit} apart that differ in this bit alone "
+                  f"both have their minimum inside the sweep, which the bank test needs "
+                  f"(edge-limited bank code)")
 
 
 def _choose(minima, curves, target_hz, band_hz, codes, label):
@@ -290,8 +332,10 @@ def pick(curves, target_hz=TARGET_HZ, band_hz=BAND_HZ, bank_test=True):
     code 0..31 to (freq_hz, s11). When that code is 0 or 31 and the target
     lies beyond it, the code is taken only if its S11 is at most -10 dB
     over the whole band_hz, judged from its samples with the band edges
-    interpolated in dB. The bank test reads codes 0, 1, 2, 4, 8 and 16 and
-    refuses a bit whose step is far from its weight."""
+    interpolated in dB. The bank test reads each bit between two codes that
+    differ in that bit alone and lie inside the sweep (codes 0, 1, 2, 4, 8
+    and 16 when code 0 is inside it), and refuses a bit whose step is far
+    from its weight."""
     return _pick(curves, target_hz, band_hz, _code_label, bank_test)
 
 
@@ -299,7 +343,9 @@ def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ, bank_test=T
     """Same pick as the full sweep, end-code rule included, from
     ceil(log2(codes + 1)) calls of sweep(code) -> (freq_hz, s11) for the
     search, then the picked code's two neighbours and, with bank_test, the
-    codes 0, 1, 2, 4, 8 and 16 that are not yet swept."""
+    bank test's codes that are not yet swept. When code 0 lies outside the
+    sweep, the bank test also sweeps every code below the first one inside
+    it."""
     band_hz = _check_band(band_hz)
     minima = {}
     measured = {}
@@ -330,8 +376,7 @@ def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ, bank_test=T
     # both neighbours of the picked code are read as well, and the order
     # check then holds over all of them.
     if bank_test:
-        for code in BANK_CODES:
-            measure(code)
+        _bank_pairs(measure, codes)
     while True:
         nearest = min(minima, key=lambda code: abs(minima[code].freq_hz - target_hz))
         missing = [code for code in (nearest - 1, nearest + 1) if 0 <= code < codes and code not in minima]
@@ -343,7 +388,7 @@ def bisect(sweep, target_hz=TARGET_HZ, codes=CODES, band_hz=BAND_HZ, bank_test=T
     # Every sweep must cover the window of the first one.
     _check_spans(spans, _code_label, spans[swept[0]])
     if bank_test:
-        _bank_test(minima, _code_label)
+        _bank_test(minima, _code_label, codes)
     _check_order(minima, _code_label)
     return _choose(minima, measured, target_hz, band_hz, codes, _code_label)
 
@@ -357,14 +402,18 @@ def _code_from_name(path):
     return int(match.group(1))
 
 
+def _data_lines(lines):
+    return [number for number, line in enumerate(lines)
+            if line.split("!", 1)[0].strip() and not line.lstrip().startswith(("#", "["))]
+
+
 def _scan(path, text, ports=1):
     columns = 1 + 2 * ports * ports
     lines = text.splitlines()
     unit = 1e9
     options = 0
     rows = []
-    data_lines = [number for number, line in enumerate(lines)
-                  if line.split("!", 1)[0].strip() and not line.lstrip().startswith(("#", "["))]
+    data_lines = _data_lines(lines)
     last_line = data_lines[-1] if data_lines else None
 
     for number, line in enumerate(lines):
@@ -434,11 +483,20 @@ def read_touchstone(path):
         values, counts = np.unique(freq, return_counts=True)
         _fail(name, f"duplicated frequency {_mhz(values[counts > 1][0])}")
 
+    # Hand scikit-rf the rows in rising frequency. In a two-port file it takes
+    # a falling frequency as the start of noise data and drops the rest.
+    if np.any(np.diff(freq) < 0):
+        lines = text.splitlines()
+        rows = _data_lines(lines)
+        rising = [lines[rows[index]] for index in np.argsort(freq, kind="stable")]
+        for number, line in zip(rows, rising):
+            lines[number] = line
+        text = "\n".join(lines) + "\n"
+    source = io.StringIO(text, newline=None)  # any line ending, as a file opened for reading
+    source.name = name
+
     try:
-        with warnings.catch_warnings():
-            # scikit-rf warns on a falling frequency column, which is accepted here
-            warnings.simplefilter("ignore")
-            network = skrf.Network(name)
+        network = skrf.Network(source)
     except Exception as error:
         reason = (str(error).splitlines() or [type(error).__name__])[0]
         _fail(name, f"scikit-rf cannot read it ({reason})")
@@ -466,12 +524,14 @@ def _read_all(paths):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     use_bisect = "--bisect" in argv
-    # Only for sweeps too narrow to hold codes 0 to 16, never in production.
+    # Only for sweeps too narrow for the bank test, never in production.
     bank_test = "--no-bank-test" not in argv
     paths = [argument for argument in argv if argument not in ("--bisect", "--no-bank-test")]
-    if not paths or any(path.startswith("-") for path in paths):
-        print("usage: soatune-trim [--bisect] [--no-bank-test] FILE...", file=sys.stderr)
-        return 2
+    # Bisection starts from no sweeps and asks for one code a run.
+    if not (paths or use_bisect) or any(path.startswith("-") for path in paths):
+        print("usage: soatune-trim [--no-bank-test] FILE...\n"
+              "       soatune-trim --bisect [--no-bank-test] [FILE...]", file=sys.stderr)
+        return USAGE
 
     try:
         if use_bisect:
@@ -486,7 +546,7 @@ def main(argv=None):
 
             def sweep(code):
                 if code not in files:
-                    _fail(_code_label(code), "no file given (missing code)")
+                    raise CodeNeeded(code)
                 return read_touchstone(files[code])[1:]
 
             result = bisect(sweep, bank_test=bank_test)
@@ -497,12 +557,15 @@ def main(argv=None):
                 return f"{files[code]} (code {code})" if code in files else _code_label(code)
 
             result = _pick(curves, TARGET_HZ, BAND_HZ, label, bank_test)
+    except CodeNeeded as request:
+        print(f"next code {request.code}")
+        return NEXT_CODE
     except TrimError as error:
         print(str(error), file=sys.stderr)
-        return 1
+        return REJECTED
 
     print(result.code)
-    return 0
+    return TRIMMED
 
 
 if __name__ == "__main__":

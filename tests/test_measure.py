@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from soatune.measure import (MeasureError, at_db, band_max_db, fundamental, imbalance_db, ripple_pp,
-                             input_p1db_dbm, mixed_mode, noise_figure_db, read_wrdata, rollett)
+                             input_p1db_dbm, merge_repeated_times, mixed_mode, noise_figure_db, read_wrdata,
+                             rollett)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -310,6 +311,63 @@ def test_read_wrdata_faults(tmp_path, text, columns, message):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         read_wrdata(tmp_path / "none.txt", 2)
+
+
+# REPEATED TIME POINTS
+
+def write_transient(path, time, value):
+    path.write_text("".join(f" {t:.8e}  {v:.8e} \n" for t, v in zip(time, value)))
+
+
+def test_repeated_time_keeps_last_row():
+    data = np.array([[0, 1, 5], [1, 2, 6], [1, 3, 7], [1, 4, 8], [2, 5, 9], [2, 5, 9], [3, 6, 10]], dtype=float)
+    merged = merge_repeated_times(data)
+    assert merged.tolist() == [[0, 1, 5], [1, 4, 8], [2, 5, 9], [3, 6, 10]]
+    assert merge_repeated_times(data[:1]).tolist() == [[0, 1, 5]]
+
+
+def test_transient_with_repeated_time_gives_its_fundamental(tmp_path):
+    time, value = uneven_transient()
+    # Print the point at an edge twice, first with a value off the waveform.
+    edge = 330
+    time = np.insert(time, edge, time[edge])
+    value = np.insert(value, edge, value[edge] + 1.0)
+    path = tmp_path / "wakeup"
+    write_transient(path, time, value)
+
+    data = read_wrdata(path, 2, time=True)
+    assert data.shape == (len(time) - 1, 2)
+    assert np.all(np.diff(data[:, 0]) > 0)
+    assert fundamental(data[:, 0], data[:, 1], F0, 5) == pytest.approx(0.25, rel=2e-3)
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        fundamental(*read_wrdata(path, 2).T, F0, 5)
+
+
+def test_time_going_back_fails(tmp_path):
+    path = tmp_path / "wakeup"
+    path.write_text("0 1\n1e-9 2\n2e-9 3\n1.5e-9 4\n3e-9 5\n")
+    with pytest.raises(MeasureError, match="row 4: time 1.5e-09 s falls below 2e-09 s"):
+        read_wrdata(path, 2, time=True)
+    with pytest.raises(MeasureError, match="falls"):
+        merge_repeated_times([[0, 1], [0, 2], [-1, 3]])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0 1\n1e-9 2\n1e-9 x\n", "line 3: .* does not parse"),
+    ("0 1\n1e-9 2\n1e-9\n", "line 3: 1 columns, expected 2"),
+    ("0 1\n1e-9 inf\n", "line 2: non-finite"),
+    ("", "no data"),
+])
+def test_garbled_transient_fails(tmp_path, text, message):
+    path = tmp_path / "wakeup"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(path, 2, time=True)
+
+
+def test_missing_transient_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wrdata(tmp_path / "wakeup", 2, time=True)
 
 
 # RIPPLE AFTER SETTLING

@@ -41,8 +41,24 @@ statistic = "3sigma"
 stretch = true
 """
 
+WAKEUP_ROWS = """
+[[spec]]
+name = "wakeup"
+figure = "wakeup.wakeup_us"
+max = 5
+unit = "us"
+
+[[spec]]
+name = "wakeup_again"
+figure = "wakeup.rewake_us"
+max = 5
+unit = "us"
+"""
+
 NF = [3.0, 3.2, 3.4, 3.6]
 IMBALANCE = [0.0, 0.1, -0.1, 0.2]
+WAKEUP = [0.76, 0.81, 5.2]
+REWAKE = [0.74, 0.79, 0.70]
 
 
 # RUN TREE
@@ -75,10 +91,35 @@ def write_runs(folder, nf=NF, imbalance=IMBALANCE, broken=(), table=True):
     return runs
 
 
+def write_wakeup_runs(runs, wakeup=WAKEUP, rewake=REWAKE, broken=(), nominal=(0.7605, 0.7375)):
+    spec = runs / "wakeup" / "spec"
+    folder = spec / "wakeup" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench wakeup\n* lna_core, extracted by the project\n")
+    (folder / "command.log").write_text(f"code = 16\nwakeup_us = {nominal[0]}\nrewake_us = {nominal[1]}\n")
+    for seed, (first, again) in enumerate(zip(wakeup, rewake), start=1):
+        run = spec / "wakeup" / f"tt_sample_{seed}"
+        run.mkdir()
+        if seed in broken:
+            (run / "command.log").write_text("code = 16\nwakeup: time: not strictly increasing\n")
+        else:
+            (run / "command.log").write_text(f"code = 16\nwakeup_us = {first}\nrewake_us = {again}\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                     "wakeup,tt,0.7605,us,extracted\nwakeup_again,tt,0.7375,us,extracted\n")
+    return runs
+
+
 @pytest.fixture
 def config(tmp_path):
     path = tmp_path / "soatune.toml"
     path.write_text(CONFIG)
+    return path
+
+
+@pytest.fixture
+def wakeup_config(tmp_path):
+    path = tmp_path / "soatune.toml"
+    path.write_text(CONFIG + WAKEUP_ROWS)
     return path
 
 
@@ -191,3 +232,74 @@ def test_runs_beyond_the_samples_fail(tmp_path, config):
     runs = write_runs(tmp_path)
     with pytest.raises(SummaryError, match="beyond"):
         collect(runs, figures(config, tmp_path), 3)
+
+
+# WAKE-UP WITHOUT SAMPLED ROWS
+
+def test_wakeup_rows_are_tabulated_from_their_own_samples(tmp_path, wakeup_config):
+    runs = write_wakeup_runs(write_runs(tmp_path))
+    wanted = figures(wakeup_config, tmp_path)
+    assert [(figure.name, figure.sampled) for figure in wanted if figure.bench == "wakeup"] == \
+        [("wakeup_us", False), ("rewake_us", False)]
+    summaries = by_name(collect(runs, wanted, len(NF), {"wakeup": len(WAKEUP)}))
+
+    first = summaries["wakeup_us"]
+    assert first.count == 3
+    assert first.nominal == pytest.approx(0.7605)
+    assert max(first.values.values()) == pytest.approx(5.2)
+    assert max(first.values.values()) - min(first.values.values()) == pytest.approx(4.44)
+    assert first.missed == {3: 5.2}
+    assert first.status == "1 missed"
+
+    again = summaries["rewake_us"]
+    assert max(again.values.values()) == pytest.approx(0.79)
+    assert max(again.values.values()) - min(again.values.values()) == pytest.approx(0.09)
+    assert again.missed == {}
+    assert again.status == "met"
+    assert summaries["nf_db"].count == len(NF)
+
+
+def test_document_gives_the_wakeup_command_and_misses(tmp_path, wakeup_config):
+    runs = write_wakeup_runs(write_runs(tmp_path))
+    output = tmp_path / "montecarlo.rst"
+    status = main(["--samples", "4", "--samples-of", "wakeup=3", "--config", str(wakeup_config),
+                   "--runs", str(runs), "--output", str(output)])
+    text = output.read_text()
+    assert status == 1
+    assert "``signoff sim signoff/soatune.toml rf --corner tt --samples 4 -j 3``" in text
+    assert "``signoff sim signoff/soatune.toml wakeup --corner tt --samples 3 -j 3``" in text
+    assert "Wake-up from power-down (us), at most 5: sample 3 (5.2)." in text
+    row = next(line for line in text.splitlines() if line.startswith("Wake-up after 100 ns or 1 us off"))
+    assert row.split()[-9:] == ["0.7375", "3", "0.7433", "0.0451", "0.7", "0.79", "0.8786", "0", "met"]
+
+
+def test_failed_wakeup_run_is_no_value(tmp_path, wakeup_config):
+    runs = write_wakeup_runs(write_runs(tmp_path), broken=(2,))
+    summaries = by_name(collect(runs, figures(wakeup_config, tmp_path), len(NF), {"wakeup": 3}))
+    assert summaries["wakeup_us"].failed == {2: "wakeup: time: not strictly increasing"}
+    assert summaries["wakeup_us"].status == "no value in 1 of 3 runs"
+    assert not summaries["rewake_us"].good
+
+
+def test_wakeup_seeds_beyond_its_samples_fail(tmp_path, wakeup_config):
+    runs = write_wakeup_runs(write_runs(tmp_path))
+    with pytest.raises(SummaryError, match="wakeup: runs of seeds \\[3\\] beyond the 2 samples"):
+        collect(runs, figures(wakeup_config, tmp_path), len(NF), {"wakeup": 2})
+
+
+def test_wakeup_nominal_must_agree_with_values_file(tmp_path, wakeup_config):
+    runs = write_wakeup_runs(write_runs(tmp_path), nominal=(0.8, 0.7375))
+    with pytest.raises(SummaryError, match="row wakeup at tt gives \\[0.7605\\], the nominal run 0.8"):
+        collect(runs, figures(wakeup_config, tmp_path), len(NF), {"wakeup": 3})
+
+
+def test_samples_of_a_bench_without_rows_fails(tmp_path, config):
+    runs = write_wakeup_runs(write_runs(tmp_path))
+    output = tmp_path / "montecarlo.rst"
+    assert main(["--samples", "4", "--samples-of", "wakeup=3", "--config", str(config), "--runs", str(runs),
+                 "--output", str(output)]) == 2
+    assert not output.exists()
+    with pytest.raises(SystemExit):
+        main(["--samples", "4", "--samples-of", "wakeup", "--config", str(config), "--runs", str(runs)])
+    with pytest.raises(SystemExit):
+        main(["--samples", "4", "--samples-of", "wakeup=1", "--config", str(config), "--runs", str(runs)])

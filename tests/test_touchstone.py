@@ -37,3 +37,37 @@ def test_written_file_keeps_its_port_order(tmp_path):
     network = skrf.Network(path)
     assert network.s[:, 1, 0] == pytest.approx([4.0] * 3)
     assert network.s[:, 0, 1] == pytest.approx([0.0] * 3)
+
+
+def s_at_target_network(freq_hz, s):
+    import skrf
+
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq_hz, unit="Hz"), s=s, z0=100.0)
+
+
+def test_table_takes_each_term_from_its_own_place():
+    from touchstone_table import at_target
+
+    freq_hz = np.array([430e6, 432e6, 434e6, 436e6])
+    s = np.zeros((4, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.1
+    s[:, 1, 0] = 10.0
+    s[:, 0, 1] = 0.001
+    s[:, 1, 1] = 0.5j
+    network = s_at_target_network(freq_hz, s)
+    assert at_target(network, 0, 0) == pytest.approx(-20.0)
+    assert at_target(network, 1, 0) == pytest.approx(20.0)
+    assert at_target(network, 0, 1) == pytest.approx(-60.0)
+    assert at_target(network, 1, 1) == pytest.approx(20 * np.log10(0.5))
+
+
+def test_table_interpolates_the_complex_value():
+    from touchstone_table import at_target
+
+    # S11 passes through zero between samples: 433.92 MHz lies 96% of the way
+    # from 432 to 434 MHz, so the complex value is 0.04 * (-1) + 0.96 * 1.
+    freq_hz = np.array([432e6, 434e6])
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 0] = [-1.0, 1.0]
+    network = s_at_target_network(freq_hz, s)
+    assert at_target(network, 0, 0) == pytest.approx(20 * np.log10(0.92), abs=1e-9)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from soatune import trim
 from soatune.trim import BAND_HZ, TARGET_HZ, TrimError, curve_minimum, read_touchstone
@@ -665,20 +666,38 @@ def bank_minima(target_code=None):
     return list(minima)
 
 
-def write_bank_set(folder, minima, mapping=None, ports=1):
+def two_port_text(freq, s11, s22, form="RI", falling=False):
+    """A two-port file in MHz. S21 and S12 are half of S22, so a reader that
+    takes any column but S11 finds another minimum."""
+    def pair(value):
+        angle = np.degrees(np.angle(value))
+        if form == "RI":
+            return f"{value.real:.9f} {value.imag:.9f}"
+        if form == "MA":
+            return f"{abs(value):.9f} {angle:.6f}"
+        return f"{20 * np.log10(abs(value)):.9f} {angle:.6f}"
+
+    order = slice(None, None, -1) if falling else slice(None)
+    rows = [f"{f / 1e6:.6f} {pair(a)} {pair(0.5 * b)} {pair(0.5 * b)} {pair(b)}"
+            for f, a, b in zip(freq[order], s11[order], s22[order])]
+    return f"! two-port test file\n# MHz S {form} R 100\n" + "\n".join(rows) + "\n"
+
+
+def write_bank_set(folder, minima, mapping=None, ports=1, falling=False):
     """One file a code. mapping(code) gives the code whose curve the file
-    holds, as a damaged bank or a swapped file would."""
+    holds, as a damaged bank or a swapped file would. A two-port file holds
+    the curve of the mirrored code (31 - code) in S22."""
     freq = make_cases.window(300, 600, 1)
     for code in range(32):
         source = code if mapping is None else mapping(code)
         s11 = make_cases.match_curve(freq, minima[source])
         if ports == 1:
-            text = make_cases.touchstone(freq, s11)
+            order = slice(None, None, -1) if falling else slice(None)
+            text = make_cases.touchstone(freq[order], s11[order])
             name = f"s11_code{code:02d}.s1p"
         else:
-            rows = [f"{f:.0f} {v.real:.6f} {v.imag:.6f} 0.5 0.1 0.001 0 0.2 -0.1"
-                    for f, v in zip(freq, s11)]
-            text = "! two-port test file\n# Hz S RI R 100\n" + "\n".join(rows) + "\n"
+            s22 = make_cases.match_curve(freq, minima[31 - source])
+            text = two_port_text(freq, s11, s22, falling=falling)
             name = f"code{code:02d}.s2p"
         (folder / name).write_text(text)
     return sorted(folder.glob(f"*.s{ports}p"))
@@ -747,11 +766,141 @@ def test_swapped_neighbours_fail_bisection(tmp_path):
         assert re.search(r"code 1[01]\)?: minimum .* \(broken order\)\n$", result.stderr)
 
 
+@pytest.mark.xfail(strict=True, reason="the bank test now reads each bit from two codes inside the sweep, "
+                   "and the edges set (400 to 470 MHz) holds codes 8 to 24, enough for every bit, so this "
+                   "part trims to code 17; test_bank_test_needs_a_pair_for_every_bit holds sweeps that are "
+                   "too narrow")
 def test_bank_test_refuses_a_narrow_sweep():
     result = run_cli("--bisect", *files("edges"), bank_test=True)
     assert (result.returncode, result.stdout) == (1, "")
     assert result.stderr.startswith("code 0: minimum at or above 470.000 MHz (sweep edge) cannot be read "
                                     "by the bank test")
+
+
+# BANK TEST WITH CODE 0 ABOVE THE SWEEP
+# A short loop puts the low codes above 600 MHz while the high codes reach
+# the band. Each bit is then read from the lowest code with the bit clear
+# whose minimum and that of the code one weight above both lie inside the
+# sweep.
+
+def high_bank_minima(code0_hz, code31_hz):
+    return list(np.linspace(code0_hz ** -2, code31_hz ** -2, 32) ** -0.5)
+
+
+# code 0 and code 31 minima, the code picked, the codes above the sweep and
+# the pairs of bits 0 to 4
+HIGH_PARTS = {
+    "code30": (660e6, 428e6, 30, 5, [(6, 7), (5, 7), (8, 12), (5, 13), (5, 21)]),
+    "end-code31": (650e6, 434.5e6, 31, 5, [(6, 7), (5, 7), (8, 12), (5, 13), (5, 21)]),
+    "code0-on-edge": (600e6, 428e6, 29, 1, [(2, 3), (1, 3), (1, 5), (1, 9), (1, 17)]),
+}
+
+
+@pytest.mark.parametrize("part", list(HIGH_PARTS))
+def test_bank_test_with_code_0_above_the_sweep(tmp_path, part):
+    code0_hz, code31_hz, expected, above, pairs = HIGH_PARTS[part]
+    minima = high_bank_minima(code0_hz, code31_hz)
+    paths = write_bank_set(tmp_path, minima)
+    curves = {code: read_touchstone(path)[1:] for code, path in enumerate(paths)}
+
+    result = trim.pick(curves)
+    assert result.code == expected
+    assert abs(result.freq_hz - minima[expected]) < 5e3
+    assert [code for code in range(32) if result.minima[code].edge] == list(range(above))
+    assert all(result.minima[code].edge == "high" for code in range(above))
+
+    sweep, calls = counted(curves)
+    assert trim.bisect(sweep).code == expected
+    assert {code for pair in pairs for code in pair} <= set(calls)
+    # the codes above the sweep cost one sweep each
+    assert len(calls) == len(set(calls)) and len(calls) <= BISECT_SWEEPS + above
+
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *paths, bank_test=True)
+        assert (result.returncode, result.stdout, result.stderr) == (0, f"{expected}\n", "")
+
+
+# The pair that reads a stuck bit. A bit stuck at 0 is read where the
+# healthy part reads it. A bit stuck at 1 makes a low code act as a higher
+# one inside the sweep, so its pair moves down to that code.
+STUCK_PAIRS = {
+    "normal": {(bit, stuck): (0, 1 << bit) for bit in range(5) for stuck in (0, 1)},
+    "code0-above": {(0, 0): (6, 7), (0, 1): (4, 5), (1, 0): (5, 7), (1, 1): (4, 6), (2, 0): (8, 12),
+                    (2, 1): (1, 5), (3, 0): (5, 13), (3, 1): (0, 8), (4, 0): (5, 21), (4, 1): (0, 16)},
+}
+
+
+@pytest.mark.parametrize("part", list(STUCK_PAIRS))
+@pytest.mark.parametrize("bit", range(5))
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_stuck_bit_is_named_with_its_pair(tmp_path, part, bit, stuck):
+    def mapping(code):
+        return code | (1 << bit) if stuck else code & ~(1 << bit)
+
+    minima = bank_minima(target_code=12) if part == "normal" else high_bank_minima(660e6, 428e6)
+    low, high = STUCK_PAIRS[part][bit, stuck]
+    expected = (f"bit {bit} (t{bit}): code {high} steps the loop by 0.00 units from code {low} "
+                f"against a weight of {1 << bit} (stuck or miswired bit)\n")
+    paths = write_bank_set(tmp_path, minima, mapping)
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *paths, bank_test=True)
+        assert (result.returncode, result.stdout, result.stderr) == (1, "", expected)
+
+
+@pytest.mark.parametrize("code0_hz, bit, low, high", [(800e6, 3, 16, 24), (800e6, 4, 10, 26), (890e6, 4, 12, 28)])
+def test_stuck_bit_is_named_before_a_bit_without_a_pair(code0_hz, bit, low, high):
+    # Codes 0 to 9 (800 MHz) or 0 to 11 (890 MHz) lie above the sweep. A
+    # bit stuck at 0 then leaves another bit with no pair inside it, bit 4
+    # for a stuck t3 and bit 3 (and bit 2 at 890 MHz) for a stuck t4.
+    minima = high_bank_minima(code0_hz, 428e6)
+    freq = make_cases.window(300, 600, 1)
+    curves = {code: (freq, make_cases.match_curve(freq, minima[code & ~(1 << bit)])) for code in range(32)}
+    message = (rf"^bit {bit} \(t{bit}\): code {high} steps the loop by 0\.00 units from code {low} "
+               rf"against a weight of {1 << bit} \(stuck or miswired bit\)$")
+    with pytest.raises(TrimError, match=message):
+        trim.pick(curves)
+    sweep, _ = counted(curves)
+    with pytest.raises(TrimError, match=message):
+        trim.bisect(sweep)
+
+
+def test_swapped_bits_are_named_with_code_0_above_the_sweep(tmp_path):
+    # t0 and t1 swapped: code 6 reads as code 5, so bit 0 steps 2 units
+    # and bit 1 (codes 5 and 7, read as 6 and 7) steps 1 of its 2
+    def mapping(code):
+        return (code & ~3) | (code & 1) << 1 | (code & 2) >> 1
+
+    paths = write_bank_set(tmp_path, high_bank_minima(660e6, 428e6), mapping)
+    for mode in ([], ["--bisect"]):
+        result = run_cli(*mode, *paths, bank_test=True)
+        assert (result.returncode, result.stdout) == (1, "")
+        assert result.stderr == ("bit 0 (t0): code 7 steps the loop by 2.00 units from code 6 against a "
+                                 "weight of 1 (stuck or miswired bit)\n")
+
+
+def test_bank_test_needs_a_pair_for_every_bit():
+    minima = bank_minima(target_code=12)
+
+    # 410 to 470 MHz holds codes 5 to 18, too few for two codes 16 apart
+    freq = make_cases.window(410, 470, 1)
+    curves = {code: (freq, make_cases.match_curve(freq, value)) for code, value in enumerate(minima)}
+    message = (r"^bit 4 \(t4\): no two codes 16 apart that differ in this bit alone both have their "
+               r"minimum inside the sweep, which the bank test needs \(edge-limited bank code\)$")
+    with pytest.raises(TrimError, match=message):
+        trim.pick(curves)
+    sweep, _ = counted(curves)
+    with pytest.raises(TrimError, match=message):
+        trim.bisect(sweep)
+
+    # 380 to 440 MHz holds codes 11 to 28 and reads bit 4 from codes 11 and 27
+    freq = make_cases.window(380, 440, 1)
+    curves = {code: (freq, make_cases.match_curve(freq, value)) for code, value in enumerate(minima)}
+    result = trim.pick(curves)
+    assert result.code == 12
+    assert [code for code in range(32) if result.minima[code].edge is None] == list(range(11, 29))
+    sweep, calls = counted(curves)
+    assert trim.bisect(sweep).code == 12
+    assert {11, 27} <= set(calls)
 
 
 # TWO-PORT FILES AND THE INSTALLED COMMAND
@@ -765,6 +914,145 @@ def test_two_port_file_gives_its_s11(tmp_path):
     assert np.allclose(one[1], two[1]) and np.allclose(one[2], two[2], atol=1e-6)
 
 
+def test_two_port_sweep_in_either_order_picks_the_same_code(tmp_path):
+    minima = bank_minima(target_code=12)
+    sets = {}
+    for falling in (False, True):
+        folder = tmp_path / ("falling" if falling else "rising")
+        folder.mkdir()
+        sets[falling] = write_bank_set(folder, minima, ports=2, falling=falling)
+        assert len(sets[falling]) == 32
+
+    curves = {}
+    for falling, paths in sets.items():
+        curves[falling] = {}
+        for path in paths:
+            code, freq, s11 = read_touchstone(path)
+            curves[falling][code] = (freq, s11)
+    for code in range(32):
+        assert np.array_equal(curves[True][code][0], curves[False][code][0])
+        assert np.array_equal(curves[True][code][1], curves[False][code][1])
+
+    # code 12's file holds code 19's curve in S22
+    s22 = skrf.Network(str(sets[False][12])).s[:, 1, 1]
+    assert curve_minimum(curves[False][12][0], s22).freq_hz == pytest.approx(minima[19], abs=5e3)
+    for falling in (False, True):
+        assert curve_minimum(*curves[falling][12]).freq_hz == pytest.approx(minima[12], abs=5e3)
+        assert trim.pick(curves[falling]).code == 12
+        sweep, _ = counted(curves[falling])
+        assert trim.bisect(sweep).code == 12
+        for mode in ([], ["--bisect"]):
+            result = run_cli(*mode, *sets[falling], bank_test=True)
+            assert (result.returncode, result.stdout, result.stderr) == (0, "12\n", "")
+
+
+@pytest.mark.parametrize("form", ["RI", "MA", "DB"])
+def test_falling_two_port_file_keeps_every_row(tmp_path, form):
+    freq = make_cases.window(300, 600, 1)
+    s11 = make_cases.match_curve(freq, 433.3e6)
+    s22 = make_cases.match_curve(freq, 520e6)
+    rising = tmp_path / "rising_code07.s2p"
+    rising.write_text(two_port_text(freq, s11, s22, form))
+    lines = two_port_text(freq, s11, s22, form, falling=True).splitlines()
+    lines[50] += " ! end of a row"
+    lines.insert(100, "! comment between rows")
+    falling = tmp_path / "falling_code07.s2p"
+    falling.write_text("\n".join(lines) + "\n")
+
+    up, down = read_touchstone(rising), read_touchstone(falling)
+    assert up[0] == down[0] == 7
+    assert np.array_equal(up[1], down[1]) and np.array_equal(up[2], down[2])
+    assert np.allclose(down[1], freq, rtol=0, atol=1e-3)
+    assert np.allclose(down[2], s11, rtol=0, atol=1e-8)
+    assert curve_minimum(down[1], down[2]).freq_hz == pytest.approx(433.3e6, abs=5e3)
+
+
+@pytest.mark.parametrize("falling", [False, True], ids=["rising", "falling"])
+@pytest.mark.parametrize("ending", ["\r\n", "\r"], ids=["crlf", "cr"])
+@pytest.mark.parametrize("ports", [1, 2])
+def test_line_endings_in_either_order(tmp_path, ports, ending, falling):
+    freq = make_cases.window(300, 600, 1)
+    s11 = make_cases.match_curve(freq, 433.3e6)
+    if ports == 1:
+        order = slice(None, None, -1) if falling else slice(None)
+        text = make_cases.touchstone(freq[order], s11[order])
+    else:
+        text = two_port_text(freq, s11, make_cases.match_curve(freq, 520e6), falling=falling)
+    path = tmp_path / f"code07.s{ports}p"
+    path.write_bytes(text.replace("\n", ending).encode())
+    code, read_freq, read_s11 = read_touchstone(path)
+    assert code == 7
+    assert np.allclose(read_freq, freq, rtol=0, atol=1e-3)
+    assert np.allclose(read_s11, s11, rtol=0, atol=1e-6)
+
+
+def bad_two_port(fault, falling):
+    freq = make_cases.window(300, 600, 1)
+    lines = two_port_text(freq, make_cases.match_curve(freq, 434e6), make_cases.match_curve(freq, 520e6),
+                          falling=falling).splitlines()
+    header, rows = lines[:2], lines[2:]
+    # row 40 is line 43
+    tokens = rows[40].split()
+    if fault == "empty":
+        return "\n".join(header) + "\n"
+    if fault == "truncated":
+        return "\n".join(header + rows[:40] + [" ".join(tokens[:3])])
+    if fault == "nonfinite":
+        return "\n".join(header + rows[:40] + [" ".join(tokens[:1] + ["nan"] + tokens[2:])] + rows[41:]) + "\n"
+    if fault == "duplicate":
+        return "\n".join(header + rows[:41] + rows[40:]) + "\n"
+    if fault == "garbled":
+        return "\n".join(header + rows[:40] + [" ".join(tokens[:1] + ["0.1;0.2"] + tokens[3:])]
+                         + rows[41:]) + "\n"
+    if fault == "noise":
+        noise = ["300 1.5 0.4 0.1 0.5", "400 1.6 0.4 0.1 0.5"]
+        return "\n".join(header + rows + noise) + "\n"
+    if fault == "one-port":
+        return "\n".join(header + [" ".join(row.split()[:3]) for row in rows]) + "\n"
+    raise ValueError(fault)
+
+
+BAD_TWO_PORT = {
+    "missing": lambda falling: r"cannot read \(No such file or directory\)",
+    "empty": lambda falling: r"no data \(empty file\)",
+    "truncated": lambda falling: r"line 43: 3 of 9 values \(truncated file\)",
+    "nonfinite": lambda falling: r"line 43: non-finite value 'nan'",
+    "duplicate": lambda falling: rf"duplicated frequency {560 if falling else 340}\.000 MHz",
+    "garbled": lambda falling: r"line 43: '.*' is not a data row \(garbled line\)",
+    # noise data after the sweep is refused, never taken as a falling sweep
+    "noise": lambda falling: r"line 304: 5 values, a 2-port row has 9 \(garbled line\)",
+    "one-port": lambda falling: r"line 3: 3 values, a 2-port row has 9 \(garbled line\)",
+}
+
+
+@pytest.mark.parametrize("falling", [False, True], ids=["rising", "falling"])
+@pytest.mark.parametrize("fault", list(BAD_TWO_PORT))
+def test_bad_two_port_file(tmp_path, fault, falling):
+    path = tmp_path / "code05.s2p"
+    if fault != "missing":
+        path.write_text(bad_two_port(fault, falling))
+    with pytest.raises(TrimError, match="^" + re.escape(str(path)) + ": " + BAD_TWO_PORT[fault](falling) + "$"):
+        read_touchstone(path)
+
+
+@pytest.mark.parametrize("falling", [False, True], ids=["rising", "falling"])
+@pytest.mark.parametrize("fault", ["truncated", "garbled", "noise"])
+def test_cli_bad_two_port_file(tmp_path, fault, falling, capsys):
+    # bisection reads code 4 for the bank test
+    paths = write_bank_set(tmp_path, bank_minima(target_code=12), ports=2, falling=falling)
+    paths[4].write_text(bad_two_port(fault, falling))
+    for mode in ([], ["--bisect"]):
+        assert trim.main(mode + [str(path) for path in paths]) == 1
+        captured = capsys.readouterr()
+        assert captured.out == ""
+        assert re.fullmatch(re.escape(str(paths[4])) + ": " + BAD_TWO_PORT[fault](falling) + "\n", captured.err)
+
+    paths[4].unlink()
+    assert trim.main([str(path) for path in paths if path.exists()]) == 1
+    captured = capsys.readouterr()
+    assert (captured.out, captured.err) == ("", "code 4: no curve given (missing code)\n")
+
+
 def test_installed_command_from_another_folder(tmp_path):
     command = Path(sys.executable).parent / "soatune-trim"
     assert command.is_file(), "soatune-trim is not installed in this Python's environment (make venv)"
@@ -775,3 +1063,105 @@ def test_installed_command_from_another_folder(tmp_path):
     result = subprocess.run([str(command), "--bisect", *[os.path.relpath(path, elsewhere) for path in paths]],
                             capture_output=True, text=True, cwd=elsewhere, env=environment)
     assert (result.returncode, result.stdout, result.stderr) == (0, "20\n", "")
+
+
+# BISECTION RUN BY A TEST PROGRAM
+# The test program runs soatune-trim --bisect on the sweeps it holds, sweeps
+# the code named on the "next code" line and runs it again, until the exit
+# status is 0 (trimmed) or 1 (rejected).
+
+def run_installed(arguments, folder):
+    command = Path(sys.executable).parent / "soatune-trim"
+    assert command.is_file(), "soatune-trim is not installed in this Python's environment (make venv)"
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    environment["OMP_NUM_THREADS"] = "1"
+    return subprocess.run([str(command), *arguments], capture_output=True, text=True, cwd=folder,
+                          env=environment)
+
+
+def run_test_program(tmp_path, minima, mapping=None):
+    """The codes asked for in order, the last run and the library's own
+    sweeps of the same files."""
+    store = tmp_path / "store"
+    store.mkdir()
+    paths = write_bank_set(store, minima, mapping)
+    station = tmp_path / "station"
+    station.mkdir()
+
+    asked = []
+    while True:
+        result = run_installed(["--bisect", *sorted(path.name for path in station.glob("*.s1p"))], station)
+        if result.returncode != 3:
+            break
+        assert result.stderr == ""
+        match = re.fullmatch(r"next code (\d+)\n", result.stdout)
+        assert match, result.stdout
+        code = int(match.group(1))
+        assert code not in asked and len(asked) < 32
+        asked.append(code)
+        shutil.copy(paths[code], station / paths[code].name)
+
+    curves = {code: read_touchstone(path)[1:] for code, path in enumerate(paths)}
+    sweep, calls = counted(curves)
+    outcome(lambda: trim.bisect(sweep))
+    return asked, result, calls
+
+
+TEST_PROGRAM_PARTS = {
+    "trims": (lambda: bank_minima(target_code=12), None, 0, "12\n", ""),
+    "code0-above": (lambda: high_bank_minima(660e6, 428e6), None, 0, "30\n", ""),
+    "stuck-bit": (lambda: bank_minima(target_code=12), lambda code: code & ~4, 1, "",
+                  "bit 2 (t2): code 4 steps the loop by 0.00 units from code 0 against a weight of 4 "
+                  "(stuck or miswired bit)\n"),
+    # code 9 holds code 11's curve
+    "swapped-neighbours": (lambda: bank_minima(target_code=10), lambda code: {9: 11, 11: 9}.get(code, code),
+                           1, "", r"code 10: minimum (\d+\.\d{3}) MHz is not below code 9's (\d+\.\d{3}) MHz "
+                                  r"\(broken order\)\n"),
+}
+
+
+@pytest.mark.parametrize("part", list(TEST_PROGRAM_PARTS))
+def test_cli_bisect_asks_for_one_code_at_a_time(tmp_path, part):
+    minima, mapping, status, stdout, stderr = TEST_PROGRAM_PARTS[part]
+    asked, result, calls = run_test_program(tmp_path, minima(), mapping)
+    assert asked[0] == 15
+    assert asked == calls
+    if part == "trims":
+        assert len(asked) <= BISECT_SWEEPS
+    assert (result.returncode, result.stdout) == (status, stdout)
+    if part == "swapped-neighbours":
+        assert re.fullmatch(stderr, result.stderr)
+        assert reported_mhz(result.stderr) == pytest.approx([minima()[10], minima()[11]], abs=5e3)
+    else:
+        assert result.stderr == stderr
+
+
+def test_cli_next_code_from_a_part_sweep(tmp_path):
+    paths = write_bank_set(tmp_path, bank_minima(target_code=12))
+    curves = {code: read_touchstone(path)[1:] for code, path in enumerate(paths)}
+    sweep, calls = counted(curves)
+    assert trim.bisect(sweep).code == 12
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
+
+    def run(*arguments):
+        return subprocess.run([sys.executable, "-m", "soatune.trim", *arguments], capture_output=True,
+                              text=True, cwd=elsewhere, env=environment)
+
+    # every code but the last one swept
+    given = [os.path.relpath(paths[code], elsewhere) for code in calls]
+    result = run("--bisect", *given[:-1])
+    assert (result.returncode, result.stdout, result.stderr) == (3, f"next code {calls[-1]}\n", "")
+    result = run("--bisect", *given)
+    assert (result.returncode, result.stdout, result.stderr) == (0, "12\n", "")
+
+    # the full sweep still needs all 32 files and still exits 1 without one
+    result = run(*given)
+    missing = min(set(range(32)) - set(calls))
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr == f"code {missing}: no curve given (missing code)\n"
+
+    result = run()
+    assert (result.returncode, result.stdout) == (2, "")
+    assert result.stderr.startswith("usage: soatune-trim")

@@ -2,7 +2,7 @@
 
 soatune is a fully differential 433.92 MHz low-noise amplifier on SKY130, for the receiver of a wireless sensor node.
 It is a source-degenerated cascode LNA whose input resonance can be trimmed back onto the band after package and board
-parasitics have moved it. Between the gate and source of each input transistor sits a fixed 0.73 pF MIM capacitor and
+parasitics have moved it. Between the gate and source of each input transistor sits a fixed 0.57 pF MIM capacitor and
 a 5-bit binary-weighted cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add
 capacitance and lower the resonance. A production procedure reads one swept S11 per code and picks the code whose
 minimum lies nearest 433.92 MHz. The RF pins leave the die through the kit's analog pad with its ESD diodes, and an
@@ -12,6 +12,19 @@ Everything is transistor level. The circuits are hand-written SPICE subcircuits 
 in Magic from the kit's device generators, and the benches are plain ngspice decks or short Python commands around
 them.
 
+## Getting started
+
+After cloning, build the Python environment with `make venv` (the targets below build it too when it is missing).
+Then one command runs the main job and one runs the tests:
+
+```
+make run     # draws and extracts both blocks, then runs the rf and function benches at tt
+make test    # the tests of the trim procedure, the measurements, the model and the scripts
+```
+
+`make run` prints the code that the trim procedure picks at tt and the figures at that code. The whole sign-off is
+`make check`, which takes about XXX minutes on 8 cores, as given in the Results section.
+
 ## Block diagram
 
 One half is shown; the other is its mirror image. Parts left of the pins are board parts used by the benches only.
@@ -19,7 +32,7 @@ One half is shown; the other is its mirror image. Parts left of the pins are boa
 ```
  board                                   |  chip (lna)
  50R -- Cb 100p -- Lg 46.5n -- bond --> inp --+---------- gate M1p     cascode M2p (vcas) -- dp -- RL 175R -- vdd
-                                              |  Cfix 0.73p + trim bank p |                  |
+                                              |  Cfix 0.57p + trim bank p |                  |
                           iref -- Rb 44k -----+  (gate to source)         |                follower M3p -- outp --+
  gnd -- Ls 6.2n -- bond --> srcp ----------------------------------------+ source M1p      sink M4p+M5p       100R diff
                                                                                     (gate AC-coupled to dn)   |
@@ -29,7 +42,7 @@ One half is shown; the other is its mirror image. Parts left of the pins are boa
 | Block | File | Contents | Drawn |
 |---|---|---|---|
 | input_pair | ip/input_pair.spice | M1p and M1n (720 um each, two halves for the common centroid), Cfix, cascodes M2 (L = 0.25 um), loads of two res_high_po segments a side | yes, in lna_core |
-| trim_bank | ip/trim_bank.spice | 5 bits of 1 to 16 MIM units (5.3 um, about 59 fF) with series switches and held-off hold devices, one per side | yes, in lna_core |
+| trim_bank | ip/trim_bank.spice | 5 bits of 1 to 16 MIM units (5.5 um, about 64 fF) with series switches and held-off hold devices, one per side | yes, in lna_core |
 | bias_mirror | ip/bias_mirror.spice | MB with its M2R replica, the vcas diode, decoupling, 44 kohm gate chokes and the sink bias, the enable inverter, the cascode bias header and the pull-downs for power-down | yes, in lna_core |
 | precharge | ip/precharge.spice | gate drive from twenty times a copy of the reference, gate tie, comparator of the gate with the iref node, latch, and the gate pull-downs for power-down | yes, in lna_core |
 | sf_buffer | ip/sf_buffer.spice | followers M3 with high-threshold pfet headers, cascoded sinks M4 and M5, cross drive of each sink from the opposite drain, output pull-downs | layout/sf_buffer.tcl |
@@ -252,13 +265,25 @@ one-sided result, since the end codes normally lie well outside the band. When t
 that code is picked if its own S11 meets -10 dB from 433.05 to 434.79 MHz, and the procedure fails and names the code
 otherwise.
 
-Before a code is accepted, a bank test reads codes 0, 1, 2, 4, 8 and 16 and compares each bit's step in 1/f^2 of the
-minimum with its weight times the median unit step. A bit more than 35% off (a stuck, open or swapped bit reads 0, 0.5
-or 2 times its weight) fails the part with a line naming the bit. The procedure also stops with one line naming the
-file or code for a missing, empty, truncated, garbled, non-finite or duplicated sweep, for a picked code or neighbour
-that is edge-limited, and for minima that do not fall as the code rises. `--bisect` reaches the same code from at most
-14 sweeps: 6 for the search, the picked code's two neighbours, and the bank test's codes not yet swept.
-`--no-bank-test` leaves the bank test out for a sweep too narrow to hold codes 0 to 16, and is not for production.
+Before a code is accepted, a bank test compares each bit's step in 1/f^2 of the minimum with its weight times the
+median unit step. Each bit is read between the lowest code with that bit clear whose minimum lies inside the sweep and
+the code one weight above it, which are codes 0, 1, 2, 4, 8 and 16 when code 0 lies inside the sweep. A bit more than
+35% off (a stuck, open or swapped bit reads 0, 0.5 or 2 times its weight), or one with no such pair of codes, fails
+the part with a line naming the bit. The procedure also stops with one line naming the file or code for a missing,
+empty, truncated, garbled, non-finite or duplicated sweep, for a picked code or neighbour that is edge-limited, and
+for minima that do not fall as the code rises. Files may list their frequencies in either order.
+
+| Exit status | Meaning | Output |
+|---|---|---|
+| 0 | the part trims | the code |
+| 1 | the part is rejected | one line naming the fault, on standard error |
+| 2 | usage error | the usage |
+| 3 | `--bisect` needs one more sweep | `next code N` |
+
+`--bisect` takes the sweeps made so far (none at the start) and asks for one code at a time, until it exits 0 or 1.
+It reaches the same code as the full sweep from at most 14 sweeps on a part whose code 0 lies inside the sweep: 6 for
+the search, the picked code's two neighbours, and the bank test's codes not yet swept. Each code whose minimum lies
+above the sweep costs about one more. `--no-bank-test` leaves the bank test out, and is not for production.
 
 ## Layout of the repository
 
