@@ -24,8 +24,8 @@ simulated extracted. Every figure below names the run that made it:
 - Core alone and follower: ``signoff run signoff/lna_core.toml`` and ``signoff run signoff/sf_buffer.toml``.
 - S-parameters at 433.92 MHz, supply current against supply, enable levels, power-down time and pin capacitance:
   ``signoff sim signoff/soatune.toml`` with the touchstone, power, enable and pins benches, each command given in its
-  section, on the working tree of commit 49a7baa plus the uncommitted changes of this session, both blocks
-  extracted. ``make datasheet`` runs the same benches again.
+  section, on the tree of commit 1911441 before it was committed (its circuits, board and benches as committed),
+  both blocks extracted. ``make datasheet`` runs the same benches again.
 
 Block diagram
 -------------
