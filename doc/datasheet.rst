@@ -12,11 +12,12 @@ wakes it in 0.8 to 1.9 us.
 The core (input pair, both banks, the bias mirror and the precharge) and the follower are drawn in Magic and
 simulated extracted. Every figure below names the run that made it:
 
-- CI run: ``signoff run signoff/soatune.toml``, here the run of ``make check`` at commit cd3c270, on both blocks
+- CI run: ``signoff run signoff/soatune.toml``, here the run of ``bash .ci/run`` on a clean clone of commit d9e8862
+  (every figure other than the input P1dB is the same as in the run of ``make check`` at commit cd3c270), on both blocks
   extracted, with the kit's pads on the RF pins and en high, at the code that the product's own trim procedure picked
   in the same run. The mismatch column is the worst of seeds 1 to 10 (30 for the imbalance).
-- Input P1dB: ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270, the same bench as the CI run.
-- Monte Carlo: ``make montecarlo``, 100 seeds at tt (doc/montecarlo.rst), last run on release 1.
+- Monte Carlo: ``make montecarlo``, 100 seeds at tt (doc/montecarlo.rst), last run on release 1, and 10 seeds of the
+  wakeup bench on this release.
 - Model: ``make datasheet``, which runs the model bench at every corner (``signoff sim signoff/soatune.toml model``).
 - Trimmed at 27 C: ``make datasheet``, which also runs the drift bench at every corner at -40, 27 and 85 C on the
   nominal and both detuned boards (``signoff sim signoff/soatune.toml drift --at temp=-40,27,85``). The CI run holds
@@ -100,7 +101,7 @@ S11, 433.05 to 434.79 MHz (dB)                 at most -10       -26.6    -22.4 
 S21 at 433.92 MHz (dB)                         at least 10       16.31    16.41    18.00    16.33    14.26          13.46            15.98
 S11 minimum at code 0 (MHz)                    at least 470      495.5    482.5    490.5    515.0    499.6                           493.4
 S11 minimum at code 31 (MHz)                   at most 400       351.6    335.0    337.7    372.4    366.0                           352.0
-Input P1dB, available power (dBm)              at least -25      -9.24    -11.34   -12.85   open     open           open             -9.48 (5 of 10 seeds)
+Input P1dB, available power (dBm)              at least -25      -9.23    -11.34   -12.85   -7.89    -8.43          -13.71           -9.49
 Least Rollett K, 10 MHz to 3 GHz, every code   above 1           790      667      637      545      681                             775
 Largest delta, 10 MHz to 3 GHz, every code     below 1           0.35     0.37     0.37     0.34     0.36                            0.35
 Power, including iref (mW)                     at most 12 (tt)   10.52
@@ -116,17 +117,19 @@ Gain imbalance, stretch (dB)                   at most 0.3                      
 Model S11 minimum against transistors (%)      at most 2         0.21     0.13     0.25     0.29     0.24
 =============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
 
-The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH and the worst detuned S11 at ss_hot with 40.45 nH. In
-the P1dB row, "open" means that the p1db transient stopped on a timestep too small, or did not finish, before the gain
-compressed, at that corner or on some detuned boards, so the row stands in signoff/pending (doc/failures.rst, Power
-steps stopping in the pad diodes). On the detuned boards the CI run gave a figure on 4 of the 10 (-7.19 to -13.71
-dBm, the lowest at ss_cold with 53.96 nH).
+The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH, the worst detuned S11 at ss_hot with 40.45 nH and
+the worst detuned input P1dB at ss_cold with 53.96 nH. Over the 10 detuned boards the input P1dB lies from -7.18 to
+-13.71 dBm, and over the 10 seeds from -8.85 to -9.49 dBm. Each p1db run passes 3 dB of compression, now that the pad
+diodes carry the pair that cancels ngspice's charge step (doc/failures.rst, Power steps stopping in the pad diodes).
 The settling rows (ripple on vcas and on the output common mode after a supply ramp, at most 1 mV) hold 0.011 and
-0.064 mV at their worst corner (ss_hot). Every figure in the table is from the signoff run of ``make check`` at commit
-cd3c270, except the input P1dB row, which is from ``signoff sim signoff/soatune.toml p1db -j 3`` at commit cd3c270.
+0.064 mV at their worst corner (ss_hot). Every figure in the table is from the CI run of commit d9e8862.
 
-``make montecarlo`` was last run on release 1 (the core extracted, the follower its schematic, no pads and no
-power-down) and not again for this release. Over 100 seeds at tt every binding figure then held in every sample.
+The rf, pretrim, p1db and stability benches of ``make montecarlo`` were last run on release 1 (the core extracted,
+the follower its schematic, no pads and no power-down) and not again for this release. Over 100 seeds at tt every
+binding figure then held in every sample. Its wakeup bench, over 10 seeds at tt, was run for this release on both
+blocks extracted with the pads: the wake-up lies from 0.76 to 2.42 us, and every seed meets 5 us (doc/montecarlo.rst).
+The wake-up grows with the gate's distance from its bias when the precharge ends (8 to 21 mV over the seeds,
+0.76 us at 13 to 14 mV and 2.42 us at 21 mV), because that remainder settles through the 44 kohm chokes.
 
 Supply current
 --------------

@@ -246,7 +246,8 @@ that covers it in this project. Where coverage is still to come, the row says so
      - One transient runs every power step, each from the state the one before left, and a step runs on in windows of
        20 periods until the output swing moves less than 0.05 dB. The comment names the sink gates. The steps run
        with Gear integration, since damped trapezoidal steps read up to 0.8 dB low (doc/failures.rst).
-     - The p1db, function and drive rows at every corner. The p1db rows stay open where the transient stops before compression (doc/failures.rst, Power steps stopping in the pad diodes).
+     - The p1db, function and drive rows at every corner. The p1db runs stopped in the pad diodes until the pad got
+       the pair that cancels their charge step (R43).
    * - R31
      - trim_bank.spice gave a unit Q near 60, while a 4 um switch measures 190 ohm at tt.
      - misleading comment
@@ -410,8 +411,11 @@ with their own step.
      - Each kit diode of every pad carries a pair of sidewall-only diodes (board/board.spice) that removes exactly the
        step and keeps the kit's C(V) and I(V). The large-signal deck fails a transient that stops again, in place of
        using the steps before it (doc/failures.rst, Power steps stopping in the pad diodes).
-     - tests/test_pad_charge.py (make test): the charge steps without the pair and is continuous with it, at -40, 27
-       and 85 C. ip1db, ip1db_mismatch, ip1db_detuned and sf_buffer's ip1db, met in CI_P1DB.
+     - tests/test_pad_charge.py (make test): the charge steps without the pair and is continuous with it, for the vss
+       diode at -40, 27 and 85 C and the vdd diode at -40 and 85 C. ip1db, ip1db_mismatch, ip1db_detuned and
+       sf_buffer's ip1db, met in the CI run of commit d9e8862: -7.89 to -12.85 dBm over the corners, -8.85 to
+       -9.49 dBm over 10 seeds and -7.18 to -13.71 dBm over 10 detuned boards, every run through 3 dB of compression.
+       CI took 1197 s on 8 cores.
    * - R47
      - A .s2p sweep in falling frequency was refused as not a 2-port Touchstone file (scikit-rf reads a falling
        frequency as the start of noise data), while the same sweep as .s1p picked right.
@@ -451,11 +455,20 @@ with their own step.
      - The wakeup bench failed with "time: not strictly increasing" when ngspice printed two time points alike at an
        en edge (tt, seed 3), so a sound run read as not measured. No run showed the wake-up under mismatch.
      - a sound run fails, a spread unseen
-     - CI_R51_FIX
-     - CI_R51_COVER
+     - The wrdata reader, asked for a transient, keeps the last row of a repeated time and fails a time that goes
+       back. The wakeup, large-signal and settle benches read their transients so. The wake-up over 10 seeds at tt
+       is a make montecarlo run, not a CI row, to keep CI in its budget.
+     - tests/test_measure.py: a waveform with a repeated time point gives its known fundamental, and a time going
+       back, a garbled or a missing file fails. ``signoff sim signoff/soatune.toml wakeup --corner tt --samples 10
+       -j 3`` (the wakeup part of make montecarlo, doc/montecarlo.rst): 0.76 to 2.42 us, every seed within 5 us.
+       Seed 3 did not repeat a time point in that run, so the fix is shown by the tests alone.
    * - R52
      - CI was costed at about 17,600 CPU-s from a run on a loaded machine, too much for 120 minutes on two cores.
        Measured alone, CI with the pad fix took 1106 s on 8 cores and 6,780 CPU-s, and the wakeup bench 350 s a corner.
      - costs the CI aim
-     - CI_R52_FIX
-     - .ci/run prints its wall time and the CPU time of everything it ran (bash's times). CI_R52_COVER
+     - CI is budgeted at about 12,000 CPU-s. The wakeup rows, then the detuned p1db rows, come first among the
+       project's rows, since signoff starts its runs in row order. The wake-up over seeds runs in make montecarlo.
+       The wakeup bench keeps period/64, since period/32 (190 s against 350 s at tt) read ff_cold one 23 ns window
+       later.
+     - .ci/run prints its wall time and the CPU time of everything it ran (bash's times). The CI run of commit
+       d9e8862 on a clean clone took 1197 s on 8 cores and 7147 CPU-s in all.

@@ -23,7 +23,7 @@ make test    # the tests of the trim procedure, the measurements, the model and 
 ```
 
 `make run` prints the code that the trim procedure picks at tt and the figures at that code. The whole sign-off is
-`make check`, which takes about XXX minutes on 8 cores, as given in the Results section.
+`make check`, which takes about 20 minutes on 8 cores (CI below).
 
 ## Block diagram
 
@@ -76,8 +76,8 @@ fingers and each bank's units joined back into one instance (scripts/merge_finge
 corner ss_hot_lowres (ss, 85 C, 1.71 V, res and cap low) is the project's own, and the detuned rows run with gate coils
 of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 
-The figures are from the signoff run of `make check` at commit cd3c270 (2026-12-25), except the input P1dB rows,
-which are from `signoff sim signoff/soatune.toml p1db -j 3` at commit cd3c270.
+The figures are from the CI run (`bash .ci/run` on a clean clone) of commit d9e8862 (2026-12-25). Every figure but
+the input P1dB is the same as in the earlier run of `make check` at commit cd3c270.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowres | Detuned board, worst | tt, mismatch, worst |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ which are from `signoff sim signoff/soatune.toml p1db -j 3` at commit cd3c270.
 | S21 at 433.92 MHz (dB) | at least 10 | 16.31 | 16.41 | 18.00 | 16.33 | 14.26 | 13.46 (ss_hot_lowres, 40.45 nH) | 15.98 |
 | S11 minimum at code 0 (MHz) | at least 470 | 495.5 | 482.5 | 490.5 | 515.0 | 499.6 | | 493.4 |
 | S11 minimum at code 31 (MHz) | at most 400 | 351.6 | 335.0 | 337.7 | 372.4 | 366.0 | | 352.0 |
-| Input P1dB (dBm) | at least -25 | -9.24 | -11.34 | -12.85 | not measured | not measured | -13.71 (ss_cold, 53.96 nH); 6 of 10 boards not measured | -9.48 (5 of 10 seeds measured) |
+| Input P1dB (dBm) | at least -25 | -9.23 | -11.34 | -12.85 | -7.89 | -8.43 | -13.71 (ss_cold, 53.96 nH) | -9.49 |
 | Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 790 | 667 | 637 | 545 | 681 | | 775 |
 | Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.35 | 0.37 | 0.37 | 0.34 | 0.36 | | 0.35 |
 | Least common-mode K (own figure) | | 1.28 | 1.30 | 1.21 | 1.31 | 1.30 | | 1.26 |
@@ -127,9 +127,10 @@ en. A second wake-up after 100 ns or 1 us of power-down takes as long as the fir
 
 The crossings of the specification's ranges are in doc/crossings.rst (on the release-1 schematic, with the runs
 without the MIM plate couplings and the board variants of this release), the review table in doc/design_review.rst
-and the design failures in doc/failures.rst. `make montecarlo` (doc/montecarlo.rst) was last run on release 1, before
-the pads and power-down, and was not run again for this release: over 100 mismatch seeds at tt every binding figure
-then held in every sample.
+and the design failures in doc/failures.rst. The rf, pretrim, p1db and stability benches of `make montecarlo`
+(doc/montecarlo.rst) were last run on release 1, before the pads and power-down: over 100 mismatch seeds at tt every
+binding figure then held in every sample. Its wakeup bench was run over 10 seeds at tt on this release, with both
+blocks extracted and the pads in: the wake-up lies from 0.76 to 2.42 us, and every seed meets 5 us.
 
 ## Model and datasheet
 
@@ -138,10 +139,12 @@ equations of the source-degenerated stage, with the board as a scikit-rf network
 (benches/model.py) takes the parameters from block simulations on the same netlist as the rows, so the core is read
 extracted: the core's gate and source admittances at codes 0, 1, 2, 4, 8 and 16, M1 and its cascode lifted from the
 netlist, and each bank bit and Cfix lifted with the parasitics on their nodes. It then compares the model's minimum
-with the whole amplifier's for all 32 codes. The worst error is 0.30% (ff_cold, code 10), against the
-specification's 2%. The model's NF and gain lie within 0.12 dB and 0.05 dB of the transistors' at every corner. For
-the NF against temperature the bench runs its block simulations again at -40, -10, 27, 55 and 85 C and picks the
-code at 27 C from the model's own S11 curves; the result lies within 0.15 dB of the transistors trimmed at 27 C. M1's
+with the whole amplifier's for all 32 codes. In the CI run of commit d9e8862 the worst error is 0.29% (ff_cold,
+code 10), against the specification's 2%, and at the picked code the model's NF lies 0.02 to 0.15 dB above the
+transistors' and its gain 0.02 to 0.05 dB below, over the five corners. For the NF against temperature the bench
+runs its block simulations again at -40, -10, 27, 55 and 85 C and picks the code at 27 C from the model's own S11
+curves. The result lies 0.06 to 0.24 dB above the transistors trimmed at 27 C (`make datasheet` at commit cd3c270,
+doc/datasheet.rst). M1's
 body effect (about a quarter of its gm) had to be carried, because the source swings while the bulk sits on vss.
 
 doc/datasheet.rst is the datasheet: pins, operating conditions, every figure with its source and run, the model's
@@ -200,22 +203,20 @@ The locked row of signoff/sf_buffer.toml, at the code that the trim procedure pi
 
 | Corner | Picked code | Small-signal gain (dB) | Input P1dB (dBm), at least -25 |
 |---|---|---|---|
-| tt | 10 | 16.27 | -9.24 |
+| tt | 10 | 16.27 | -9.23 |
 | ss_hot | 7 | 16.36 | -11.34 |
-| ss_cold | 8 | 17.96 | -12.85, from the steps before the transient stopped at -10 dBm |
-| ff_cold | 14 | | not measured: the transient stopped at -10 dBm, before compression |
+| ss_cold | 8 | 17.96 | -12.85 |
+| ff_cold | 14 | 16.29 | -7.89 |
 
-These are from `signoff sim signoff/sf_buffer.toml p1db --corner CORNER --samples 0 -j 1`, one corner at a time, with
-the bench of commit cd3c270. The row is open at ff_cold and stands in signoff/pending (doc/failures.rst, Power steps
-stopping in the pad diodes).
+These are from `signoff run signoff/sf_buffer.toml` in the CI run of commit d9e8862, which gave SIGNOFF PASS.
 
 ## Use
 
 ```
 make run          # trims and measures the LNA at typical, and prints the code and its figures
 make check        # the tests, the layout and its extraction, then signoff run on each configuration in signoff/
-make datasheet    # the model and drift benches at every corner and the datasheet's plots (4 min)
-make montecarlo   # the binding rows and the imbalance over 100 seeds at tt, into doc/montecarlo.rst (38 min)
+make datasheet    # model, drift, touchstone, pins, enable and power benches, the datasheet's plots and tables
+make montecarlo   # the binding rows and the imbalance over 100 seeds at tt, the wake-up over 10, into doc/montecarlo.rst
 make touchstone   # Sdd of every code at every corner, 10 MHz to 3 GHz, into build/touchstone/
 make layout-png   # the layout pictures of both blocks, with KLayout's Python
 make uncoupled    # pretrim and rf at every corner without the MIM plate couplings (doc/crossings.rst)
@@ -223,26 +224,34 @@ make variants     # rf on the source coil and bond wire variants of the board (d
 make drive-sweep  # supply current and output common mode against input power at tt, into doc/datasheet_drive.png
 ```
 
-CI runs make check and make layout-png. The other targets are recorded runs, not part of CI.
+CI runs make check and make layout-png. The other targets are recorded runs, not part of CI. On release 1,
+make datasheet took 4 minutes and make montecarlo 38 minutes on 3 cores; the benches added since (touchstone, pins,
+enable and power in make datasheet, and wakeup, 24 minutes for 10 seeds, in make montecarlo) were run one at a time
+and the targets were not timed whole again.
 
 `bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest, and setuptools to
 install soatune-trim) through `make venv`,
-calls `make check` and prints its wall time. On a clean clone at commit 88eed29 it took 3425 s, above the 30 minutes
-aimed for: the p1db runs that crawl near compression wait out the bench's 30-minute limit (doc/failures.rst, Power
-steps stopping in the pad diodes).
+calls `make check` and `make layout-png`, and prints its wall time and the CPU time of everything it ran (bash's
+`times`). On a clean clone of commit d9e8862 with an empty HOME it took 1197 s on 8 cores and 7147 CPU-s in all.
+CI is budgeted at about 12,000 CPU-s, so that it stays under 30 minutes on 8 cores and under 120 minutes on 2. To
+keep it there:
+
+- the wakeup bench, the longest run (about 350 s of one core a corner), and the detuned p1db runs come first among
+  the project's rows, because signoff starts its runs in the order of the rows;
+- the wake-up over mismatch seeds (about 3,900 CPU-s for 10 seeds) runs in `make montecarlo`, not in CI;
+- the wakeup bench keeps its step of period/64. At period/32 it took 190 s in place of 350 s at tt with the same
+  figures, but read 1.959 us against 1.936 us at ff_cold, one 23 ns window later, so the shorter run was not taken.
+
+A new heavy bench must be shortened without easing its row, or its mismatch spread moved to a recorded make target.
 
 The project needs the `signoff` command, with ngspice, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
 signoff is the sign-off of this project: it runs the benches of signoff/soatune.toml at every corner and over the
 mismatch samples, checks and extracts the drawn core and follower through signoff/lna_core.toml and signoff/sf_buffer.toml, and holds each figure to the locked
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the
 verdict is SIGNOFF OPEN. signoff/pending now holds the seven rows of the gain-control logic (logic_failures,
-logic_unknown_outputs, flow_route_violations and the four slack rows), the release-2 parts still to come, under keys
-with no colon (gain_step, detector and gain_control_logic), and the input P1dB rows of both configurations: where the
-p1db transient stops on a timestep too small, or does not finish, before the gain compresses, the row is not measured
-(doc/failures.rst, Power steps stopping in the pad diodes). Where it is measured it lies 11 dB or more above its
-limit. In the CI run of this commit's tree, 4 of the 10 detuned boards gave a figure (-7.19 to -13.71 dBm, the lowest
-at ss_cold with 53.96 nH); 3 stopped at -12 or -14 dBm and 3 did not finish in the bench's 30 minutes. CI prints the
-list.
+logic_unknown_outputs, flow_route_violations and the four slack rows) and the release-2 parts still to come, under
+keys with no colon (gain_step, detector and gain_control_logic). CI prints the list. In the CI run of commit d9e8862,
+lna_core and sf_buffer gave SIGNOFF PASS and soatune SIGNOFF OPEN, with every row met but the seven logic rows.
 
 Release 1 was tried with `signoff run --release`, which allows nothing open, on both configurations at cf0926f, and
 both gave SIGNOFF PASS. Release 2 is not complete, so --release would fail on the rows and parts in signoff/pending and
