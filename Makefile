@@ -149,7 +149,7 @@ datasheet: venv extract
 	signoff sim signoff/soatune.toml drift --samples 0 -j $(JOBS) --at temp=-40,27,85 --out build/datasheet/drift
 	$(PYTHON) scripts/datasheet_plots.py build/datasheet/model/spec/model build/datasheet/drift/spec/drift
 	signoff sim signoff/soatune.toml touchstone --samples 0 -j $(JOBS) --out build/datasheet/touchstone
-	$(PYTHON) benches/touchstone_table.py build/datasheet/touchstone/spec/touchstone > build/datasheet/touchstone.txt
+	$(PYTHON) scripts/touchstone_table.py build/datasheet/touchstone/spec/touchstone > build/datasheet/touchstone.txt
 	cat build/datasheet/touchstone.txt
 	@for corner in $(CORNERS); do \
 		code=$$(sed -n "s/^$$corner: code=\([0-9]*\),.*/\1/p" build/datasheet/touchstone.txt); \

@@ -92,10 +92,10 @@ xdcp rfp gcp dcblock
 xdcn rfn gcn dcblock
 xlgp gcp gbp coil inductance={lg}
 xlgn gcn gbn coil inductance={lg}
-xbgp inp gbp vdd vss rf_bond
-xbgn inn gbn vdd vss rf_bond
-xbsp srcp sbp vdd vss rf_bond
-xbsn srcn sbn vdd vss rf_bond
+xbgp inppad gbp vdd vss rf_bond
+xbgn innpad gbn vdd vss rf_bond
+xbsp srcppad sbp vdd vss rf_bond
+xbsn srcnpad sbn vdd vss rf_bond
 xlsp sbp msp coil inductance={ls}
 xlsn sbn msn coil inductance={ls}
 vmsp msp 0 0
@@ -108,18 +108,32 @@ vmiref irefb irefm 0
 xbvdd vdd vddm vss bond
 xbvss1 vss 0 vss bond
 xbvss2 vss 0 vss bond
-xbiref iref irefm vss bond
+xbiref irefpad irefm vss bond
 
 rt4 b4 t4b 1k
 rt3 b3 t3b 1k
 rt2 b2 t2b 1k
 rt1 b1 t1b 1k
 rt0 b0 t0b 1k
-xbt4 t4 t4b vss bond
-xbt3 t3 t3b vss bond
-xbt2 t2 t2b vss bond
-xbt1 t1 t1b vss bond
-xbt0 t0 t0b vss bond
+xbt4 t4pad t4b vss bond
+xbt3 t3pad t3b vss bond
+xbt2 t2pad t2b vss bond
+xbt1 t1pad t1b vss bond
+xbt0 t0pad t0b vss bond
+
+* A zero-volt meter between each pad and its pin, where the pins bench puts
+* its AC test voltage. outp, outn and en have no pad and are metered by the
+* bench itself.
+vminp inppad inp 0
+vminn innpad inn 0
+vmsrcp srcppad srcp 0
+vmsrcn srcnpad srcn 0
+vmirefpin irefpad iref 0
+vmt4 t4pad t4 0
+vmt3 t3pad t3 0
+vmt2 t2pad t2 0
+vmt1 t1pad t1 0
+vmt0 t0pad t0 0
 
 xdut inp inn srcp srcn outp outn t4 t3 t2 t1 t0 iref en vdd vss lna
 .ends lna_board

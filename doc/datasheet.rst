@@ -165,22 +165,22 @@ ff_cold        14    -37.9     16.33     -82.3     -10.6
 ss_hot_lowres  12    -23.0     14.26     -85.0     -16.1
 =============  ====  ========  ========  ========  ========
 
-The touchstone bench writes Sdd of all 32 codes from 10 MHz to 3 GHz in 2 MHz steps. benches/touchstone_table.py
+The touchstone bench writes Sdd of all 32 codes from 10 MHz to 3 GHz in 2 MHz steps. scripts/touchstone_table.py
 picks the code from the S11 curves with the product's trim procedure and interpolates each term at 433.92 MHz on its
 complex value. The codes are those of the CI run, and S21 agrees with its row within 0.01 dB. The output match is
 worst at ff_cold, where the follower's output impedance lies furthest below 50 ohm a side (Pin capacitance and
 admittance below). The run, without make, is::
 
    signoff sim signoff/soatune.toml touchstone --samples 0 -j 2 --out build/helpers/docs/touchstone
-   build/venv/bin/python benches/touchstone_table.py build/helpers/docs/touchstone/spec/touchstone
+   build/venv/bin/python scripts/touchstone_table.py build/helpers/docs/touchstone/spec/touchstone
 
 ``soatune-trim build/helpers/docs/touchstone/spec/touchstone/CORNER/code*.s2p`` prints the same code.
 
 Pin capacitance and admittance
 ------------------------------
 
-The pins bench (benches/pins.sp) places the parts of the application board at the top level, with a meter in every
-die pin, and runs with en high, the reference on and no input. An AC test voltage goes into one pin's meter at a
+The pins bench (benches/pins.sp) runs the application board, which has a zero-volt meter between each pad and its
+die pin, with en high, the reference on and no input. An AC test voltage goes into one pin's meter at a
 time, and the chip's admittance is the meter's current over the pin voltage on the chip side. Each chip figure
 therefore holds both blocks extracted and the estimated wires between them, without the pad or the bond wire, with
 every other pin on its board network. The RF pins are read at 433.92 MHz at the corner's picked code and given as a
