@@ -12,7 +12,7 @@ wakes it in 0.8 to 1.9 us.
 The core (input pair, both banks, the bias mirror and the precharge) and the follower are drawn in Magic and
 simulated extracted. Every figure below names the run that made it:
 
-- CI run: ``signoff run signoff/soatune.toml``, here the run of ``bash .ci/run`` on a clean clone of commit d9e8862
+- CI run: ``signoff run signoff/soatune.toml``, here the run of ``bash .ci/run`` on a clean clone of commit 06c5156
   (every figure other than the input P1dB is the same as in the run of ``make check`` at commit cd3c270), on both blocks
   extracted, with the kit's pads on the RF pins and en high, at the code that the product's own trim procedure picked
   in the same run. The mismatch column is the worst of seeds 1 to 10 (30 for the imbalance).
@@ -101,7 +101,7 @@ S11, 433.05 to 434.79 MHz (dB)                 at most -10       -26.6    -22.4 
 S21 at 433.92 MHz (dB)                         at least 10       16.31    16.41    18.00    16.33    14.26          13.46            15.98
 S11 minimum at code 0 (MHz)                    at least 470      495.5    482.5    490.5    515.0    499.6                           493.4
 S11 minimum at code 31 (MHz)                   at most 400       351.6    335.0    337.7    372.4    366.0                           352.0
-Input P1dB, available power (dBm)              at least -25      -9.23    -11.34   -12.85   -7.89    -8.43          -13.71           -9.49
+Input P1dB, available power (dBm)              at least -25      -9.26    -11.35   -12.86   -7.90    -8.47          -13.72           -9.51
 Least Rollett K, 10 MHz to 3 GHz, every code   above 1           790      667      637      545      681                             775
 Largest delta, 10 MHz to 3 GHz, every code     below 1           0.35     0.37     0.37     0.34     0.36                            0.35
 Power, including iref (mW)                     at most 12 (tt)   10.52
@@ -118,11 +118,11 @@ Model S11 minimum against transistors (%)      at most 2         0.21     0.13  
 =============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
 
 The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH, the worst detuned S11 at ss_hot with 40.45 nH and
-the worst detuned input P1dB at ss_cold with 53.96 nH. Over the 10 detuned boards the input P1dB lies from -7.18 to
--13.71 dBm, and over the 10 seeds from -8.85 to -9.49 dBm. Each p1db run passes 3 dB of compression, now that the pad
+the worst detuned input P1dB at ss_cold with 53.96 nH. Over the 10 detuned boards the input P1dB lies from -7.19 to
+-13.72 dBm, and over the 10 seeds from -8.88 to -9.51 dBm. Each p1db run passes 3 dB of compression, now that the pad
 diodes carry the pair that cancels ngspice's charge step (doc/failures.rst, Power steps stopping in the pad diodes).
 The settling rows (ripple on vcas and on the output common mode after a supply ramp, at most 1 mV) hold 0.011 and
-0.064 mV at their worst corner (ss_hot). Every figure in the table is from the CI run of commit d9e8862.
+0.064 mV at their worst corner (ss_hot). Every figure in the table is from the CI run of commit 06c5156.
 
 The rf, pretrim, p1db and stability benches of ``make montecarlo`` were last run on release 1 (the core extracted,
 the follower its schematic, no pads and no power-down) and not again for this release. Over 100 seeds at tt every

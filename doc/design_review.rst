@@ -413,9 +413,9 @@ with their own step.
        using the steps before it (doc/failures.rst, Power steps stopping in the pad diodes).
      - tests/test_pad_charge.py (make test): the charge steps without the pair and is continuous with it, for the vss
        diode at -40, 27 and 85 C and the vdd diode at -40 and 85 C. ip1db, ip1db_mismatch, ip1db_detuned and
-       sf_buffer's ip1db, met in the CI run of commit d9e8862: -7.89 to -12.85 dBm over the corners, -8.85 to
-       -9.49 dBm over 10 seeds and -7.18 to -13.71 dBm over 10 detuned boards, every run through 3 dB of compression.
-       CI took 1197 s on 8 cores.
+       sf_buffer's ip1db, met in the CI run of commit 06c5156: -7.90 to -12.86 dBm over the corners, -8.88 to
+       -9.51 dBm over 10 seeds and -7.19 to -13.72 dBm over 10 detuned boards, every run through 3 dB of compression.
+       CI took 1409 s on 8 cores.
    * - R47
      - A .s2p sweep in falling frequency was refused as not a 2-port Touchstone file (scikit-rf reads a falling
        frequency as the start of noise data), while the same sweep as .s1p picked right.
@@ -471,4 +471,5 @@ with their own step.
        The wakeup bench keeps period/64, since period/32 (190 s against 350 s at tt) read ff_cold one 23 ns window
        later.
      - .ci/run prints its wall time and the CPU time of everything it ran (bash's times). The CI run of commit
-       d9e8862 on a clean clone took 1197 s on 8 cores and 7147 CPU-s in all.
+       06c5156 on a clean clone took 1409 s on 8 cores and 8509 CPU-s in all (d9e8862, before the board's pin
+       meters: 1197 s and 7147 CPU-s).

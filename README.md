@@ -76,8 +76,10 @@ fingers and each bank's units joined back into one instance (scripts/merge_finge
 corner ss_hot_lowres (ss, 85 C, 1.71 V, res and cap low) is the project's own, and the detuned rows run with gate coils
 of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and -30 MHz.
 
-The figures are from the CI run (`bash .ci/run` on a clean clone) of commit d9e8862 (2026-12-25). Every figure but
-the input P1dB is the same as in the earlier run of `make check` at commit cd3c270.
+The figures are from the CI run (`bash .ci/run` on a clean clone) of commit 06c5156 (2026-12-25). Every figure but
+the input P1dB is the same as in the earlier run of `make check` at commit cd3c270. The board's zero-volt meters on
+the die pins, new in 06c5156, moved the transient time steps, and with them the input P1dB by up to 0.05 dB against
+the CI run of d9e8862 (-9.23 dBm at tt there).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_lowres | Detuned board, worst | tt, mismatch, worst |
 |---|---|---|---|---|---|---|---|---|
@@ -87,7 +89,7 @@ the input P1dB is the same as in the earlier run of `make check` at commit cd3c2
 | S21 at 433.92 MHz (dB) | at least 10 | 16.31 | 16.41 | 18.00 | 16.33 | 14.26 | 13.46 (ss_hot_lowres, 40.45 nH) | 15.98 |
 | S11 minimum at code 0 (MHz) | at least 470 | 495.5 | 482.5 | 490.5 | 515.0 | 499.6 | | 493.4 |
 | S11 minimum at code 31 (MHz) | at most 400 | 351.6 | 335.0 | 337.7 | 372.4 | 366.0 | | 352.0 |
-| Input P1dB (dBm) | at least -25 | -9.23 | -11.34 | -12.85 | -7.89 | -8.43 | -13.71 (ss_cold, 53.96 nH) | -9.49 |
+| Input P1dB (dBm) | at least -25 | -9.26 | -11.35 | -12.86 | -7.90 | -8.47 | -13.72 (ss_cold, 53.96 nH) | -9.51 |
 | Least Rollett K, 10 MHz to 3 GHz, every code | above 1 | 790 | 667 | 637 | 545 | 681 | | 775 |
 | Largest delta, 10 MHz to 3 GHz, every code | below 1 | 0.35 | 0.37 | 0.37 | 0.34 | 0.36 | | 0.35 |
 | Least common-mode K (own figure) | | 1.28 | 1.30 | 1.21 | 1.31 | 1.30 | | 1.26 |
@@ -139,7 +141,7 @@ equations of the source-degenerated stage, with the board as a scikit-rf network
 (benches/model.py) takes the parameters from block simulations on the same netlist as the rows, so the core is read
 extracted: the core's gate and source admittances at codes 0, 1, 2, 4, 8 and 16, M1 and its cascode lifted from the
 netlist, and each bank bit and Cfix lifted with the parasitics on their nodes. It then compares the model's minimum
-with the whole amplifier's for all 32 codes. In the CI run of commit d9e8862 the worst error is 0.29% (ff_cold,
+with the whole amplifier's for all 32 codes. In the CI runs of commits d9e8862 and 06c5156 the worst error is 0.29% (ff_cold,
 code 10), against the specification's 2%, and at the picked code the model's NF lies 0.02 to 0.15 dB above the
 transistors' and its gain 0.02 to 0.05 dB below, over the five corners. For the NF against temperature the bench
 runs its block simulations again at -40, -10, 27, 55 and 85 C and picks the code at 27 C from the model's own S11
@@ -203,12 +205,12 @@ The locked row of signoff/sf_buffer.toml, at the code that the trim procedure pi
 
 | Corner | Picked code | Small-signal gain (dB) | Input P1dB (dBm), at least -25 |
 |---|---|---|---|
-| tt | 10 | 16.27 | -9.23 |
-| ss_hot | 7 | 16.36 | -11.34 |
-| ss_cold | 8 | 17.96 | -12.85 |
-| ff_cold | 14 | 16.29 | -7.89 |
+| tt | 10 | 16.27 | -9.26 |
+| ss_hot | 7 | 16.36 | -11.35 |
+| ss_cold | 8 | 17.96 | -12.86 |
+| ff_cold | 14 | 16.29 | -7.90 |
 
-These are from `signoff run signoff/sf_buffer.toml` in the CI run of commit d9e8862, which gave SIGNOFF PASS.
+These are from `signoff run signoff/sf_buffer.toml` in the CI run of commit 06c5156, which gave SIGNOFF PASS.
 
 ## Use
 
@@ -232,7 +234,9 @@ and the targets were not timed whole again.
 `bash .ci/run` installs a Python venv under build/ (numpy, scipy, scikit-rf, matplotlib, pytest, and setuptools to
 install soatune-trim) through `make venv`,
 calls `make check` and `make layout-png`, and prints its wall time and the CPU time of everything it ran (bash's
-`times`). On a clean clone of commit d9e8862 with an empty HOME it took 1197 s on 8 cores and 7147 CPU-s in all.
+`times`). On a clean clone of commit 06c5156 with an empty HOME it took 1409 s on 8 cores and 8509 CPU-s in all
+(1197 s and 7147 CPU-s for d9e8862, before the pin meters; alone on an idle machine the p1db run at tt took 152 s
+with the meters and 145 s without).
 CI is budgeted at about 12,000 CPU-s, so that it stays under 30 minutes on 8 cores and under 120 minutes on 2. To
 keep it there:
 
@@ -250,7 +254,7 @@ mismatch samples, checks and extracts the drawn core and follower through signof
 limits. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stay in signoff/pending, the
 verdict is SIGNOFF OPEN. signoff/pending now holds the seven rows of the gain-control logic (logic_failures,
 logic_unknown_outputs, flow_route_violations and the four slack rows) and the release-2 parts still to come, under
-keys with no colon (gain_step, detector and gain_control_logic). CI prints the list. In the CI run of commit d9e8862,
+keys with no colon (gain_step, detector and gain_control_logic). CI prints the list. In the CI run of commit 06c5156,
 lna_core and sf_buffer gave SIGNOFF PASS and soatune SIGNOFF OPEN, with every row met but the seven logic rows.
 
 Release 1 was tried with `signoff run --release`, which allows nothing open, on both configurations at cf0926f, and
