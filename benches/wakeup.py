@@ -7,8 +7,11 @@ CODE = 16
 DRIVE_DBM = -40.0
 EDGE_S = 50e-9
 RISE_S = 1e-9
-# Each wake-up has this long before en falls again, so a gain still outside
-# the tolerance at the end of it is past the 5 us row.
+# Each wake-up has this long before en falls again. The gain at its end has
+# not settled: the gates' remaining offset still drains through the 44 kohm
+# chokes into the 100 pF DC blocks, so the gain there lies above the steady
+# gain, and a wake-up read against it is not the time to come within 0.5 dB
+# of the steady gain.
 SEGMENT_S = 5.5e-6
 # After the first wake-up en falls for each of these, and the amplifier
 # wakes again from a state that the first never saw: gates partly emptied,
@@ -100,8 +103,8 @@ def one_wake(label, rise, reference, time, vout, gate_p, gate_n, bias, run):
     distance_n = np.mean(np.interp(grid, time, gate_n - bias))
 
     # GAIN AGAINST TIME
-    # Each window's fundamental against the settled one. The wake-up ends
-    # with the last window outside the tolerance.
+    # Each window's fundamental against the reference, the gain at the end of
+    # the run. The figure ends with the last window outside the tolerance.
     width = WINDOW_PERIODS * period
     ends = np.arange(rise + width, stop + 1e-15, width)
     deviation = []
@@ -119,8 +122,10 @@ def one_wake(label, rise, reference, time, vout, gate_p, gate_n, bias, run):
 
 
 def settled_amplitude(time, vout):
-    """Output amplitude at the end of the run, checked against the end of
-    every wake-up before it, so that the reference is itself settled."""
+    """Output amplitude at the end of the run, 5.5 us after the last rise,
+    checked against the end of every wake-up before it. The check shows only
+    that the three wake-ups end alike. All three end before the gates' offset
+    has drained, so the reference is not the steady gain."""
     period = 1.0 / trim.TARGET_HZ
     amplitudes = []
     for rise in rises():

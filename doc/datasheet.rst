@@ -6,8 +6,7 @@ whose input resonance is trimmed back onto the band after the package and the bo
 gate and source of each input transistor sit a fixed 0.57 pF MIM capacitor (Cfix) and a 5-bit binary-weighted
 cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add capacitance and lower the
 resonance. A differential source follower drives the 100 ohm load of the next stage. The RF pins leave the die
-through the kit's analog pad with its ESD diode pair, and an enable pin powers the amplifier down between packets and
-wakes it in 0.8 to 1.9 us.
+through the kit's analog pad with its ESD diode pair, and an enable pin powers the amplifier down between packets.
 
 The core (input pair, both banks, the bias mirror and the precharge) and the follower are drawn in Magic and
 simulated extracted. Every figure below names the run that made it:
@@ -92,30 +91,30 @@ All figures are differential, on both blocks extracted at the picked code, from 
 otherwise. The detuned board has gate coils of 40.45 and 53.96 nH, which move the untrimmed resonance by +30 and
 -30 MHz.
 
-=============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
-Figure                                         Limit             tt       ss_hot   ss_cold  ff_cold  ss_hot_lowres  Detuned, worst   Mismatch, worst (10 seeds)
-=============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
-Picked code                                                      10       7        8        14       12             2 to 21          9 to 10
-Noise figure at 433.92 MHz (dB)                at most 3.5       2.04     2.49     1.50     1.49     2.73           3.07             2.06
-S11, 433.05 to 434.79 MHz (dB)                 at most -10       -26.6    -22.4    -37.7    -36.7    -22.9          -20.6            -24.2
-S21 at 433.92 MHz (dB)                         at least 10       16.31    16.41    18.00    16.33    14.26          13.46            15.98
-S11 minimum at code 0 (MHz)                    at least 470      495.5    482.5    490.5    515.0    499.6                           493.4
-S11 minimum at code 31 (MHz)                   at most 400       351.6    335.0    337.7    372.4    366.0                           352.0
-Input P1dB, available power (dBm)              at least -25      -9.26    -11.35   -12.86   -7.90    -8.47          -13.72           -9.51
-Least Rollett K, 10 MHz to 3 GHz, every code   above 1           790      667      637      545      681                             775
-Largest delta, 10 MHz to 3 GHz, every code     below 1           0.35     0.37     0.37     0.34     0.36                            0.35
+=============================================  ================  ======================  =========  =========  =========  =============  ===============  =========================
+Figure                                         Limit             tt                      ss_hot     ss_cold    ff_cold    ss_hot_lowres  Detuned, worst   Mismatch, worst (10 seeds)
+=============================================  ================  ======================  =========  =========  =========  =============  ===============  =========================
+Picked code                                                      10                      7          8          14         12             2 to 21          9 to 10
+Noise figure at 433.92 MHz (dB)                at most 3.5       2.04                    2.49       1.50       1.49       2.73           3.07             2.06
+S11, 433.05 to 434.79 MHz (dB)                 at most -10       -26.6                   -22.4      -37.7      -36.7      -22.9          -20.6            -24.2
+S21 at 433.92 MHz (dB)                         at least 10       16.31                   16.41      18.00      16.33      14.26          13.46            15.98
+S11 minimum at code 0 (MHz)                    at least 470      495.5                   482.5      490.5      515.0      499.6                           493.4
+S11 minimum at code 31 (MHz)                   at most 400       351.6                   335.0      337.7      372.4      366.0                           352.0
+Input P1dB, available power (dBm)              at least -25      -9.26                   -11.35     -12.86     -7.90      -8.47          -13.72           -9.51
+Least Rollett K, 10 MHz to 3 GHz, every code   above 1           790                     667        637        545        681                             775
+Largest delta, 10 MHz to 3 GHz, every code     below 1           0.35                    0.37       0.37       0.34       0.36                            0.35
 Power, including iref (mW)                     at most 12 (tt)   10.52
 Power at -25 dBm of input (mW)                 at most 12 (tt)   11.34
-Output CM shift at -25 dBm (mV)                at most 50        16.4     17.6     24.4     15.0     12.2
-Gain through the board at -40 dBm (dB)         at least 10       16.26    16.36    17.96    16.29    14.21
-Supply minus iref pin (V)                      at least 0.45     1.12     1.03     0.95     1.22     1.04
-Current with en low (nA)                       1000 (tt), 10000  1.2      3.2      0.5      0.8      3.2
-Wake-up, en to gain within 0.5 dB (us)         at most 5         0.76     0.90     1.01     1.94     1.66
-Wake-up after 100 ns or 1 us off (us)          at most 5         0.76     0.90     1.01     1.94     1.66
+Output CM shift at -25 dBm (mV)                at most 50        16.4                    17.6       24.4       15.0       12.2
+Gain through the board at -40 dBm (dB)         at least 10       16.26                   16.36      17.96      16.29      14.21
+Supply minus iref pin (V)                      at least 0.45     1.12                    1.03       0.95       1.22       1.04
+Current with en low (nA)                       1000 (tt), 10000  1.2                     3.2        0.5        0.8        3.2
+Wake-up, en to gain within 0.5 dB (us)         at most 5         withdrawn, see Wake-up  withdrawn  withdrawn  withdrawn  withdrawn
+Wake-up after 100 ns or 1 us off (us)          at most 5         withdrawn, see Wake-up  withdrawn  withdrawn  withdrawn  withdrawn
 Noise figure at tt, stretch (dB)               at most 2.5       2.04
-Gain imbalance, stretch (dB)                   at most 0.3                                                                           0.151 (3 sigma of 30)
-Model S11 minimum against transistors (%)      at most 2         0.21     0.13     0.25     0.29     0.24
-=============================================  ================  =======  =======  =======  =======  =============  ===============  =========================
+Gain imbalance, stretch (dB)                   at most 0.3                                                                                                0.151 (3 sigma of 30)
+Model S11 minimum against transistors (%)      at most 2         0.21                    0.13       0.25       0.29       0.24
+=============================================  ================  ======================  =========  =========  =========  =============  ===============  =========================
 
 The worst detuned S21 and NF are at ss_hot_lowres with 40.45 nH, the worst detuned S11 at ss_hot with 40.45 nH and
 the worst detuned input P1dB at ss_cold with 53.96 nH. Over the 10 detuned boards the input P1dB lies from -7.19 to
@@ -127,9 +126,8 @@ The settling rows (ripple on vcas and on the output common mode after a supply r
 The rf, pretrim, p1db and stability benches of ``make montecarlo`` were last run on release 1 (the core extracted,
 the follower its schematic, no pads and no power-down) and not again for this release. Over 100 seeds at tt every
 binding figure then held in every sample. Its wakeup bench, over 10 seeds at tt, was run for this release on both
-blocks extracted with the pads: the wake-up lies from 0.76 to 2.42 us, and every seed meets 5 us (doc/montecarlo.rst).
-The wake-up grows with the gate's distance from its bias when the precharge ends (8 to 21 mV over the seeds,
-0.76 us at 13 to 14 mV and 2.42 us at 21 mV), because that remainder settles through the 44 kohm chokes.
+blocks extracted with the pads. Over the seeds the precharge ends with the gate 8 to 21 mV from its bias. That run
+measures the wake-up against the same unsettled gain as the CI run, so it gives no wake-up time (Wake-up).
 
 Supply current
 --------------
@@ -292,20 +290,27 @@ Wake-up
 
 When en rises, the precharge drives both gates from twenty times a copy of the reference, with the gates tied
 together, until a comparator of the gate with the iref node sets a latch; the 100 pF DC blocks are then charged and
-the gates rest on their 44 kohm chokes. The wake-up row runs en through the board with a real edge and -40 dBm of
-input at code 16, and ends when the transient gain stays within 0.5 dB of its settled value:
+the gates rest on their 44 kohm chokes. The wakeup bench runs en through the board with a real edge and -40 dBm of
+input at code 16, and wakes the amplifier three times: from power-down, and after 100 ns and after 1 us off. Each
+wake-up lasts 5.5 us before en falls again.
 
-=====================================  ========  ========  ========  ========  =============
-Wake-up                                tt        ss_hot    ss_cold   ff_cold   ss_hot_lowres
-=====================================  ========  ========  ========  ========  =============
-Precharge ends after en rises (us)     0.44      0.45      0.64      0.41      0.53
-Gate from its bias at that point (mV)  15.6      15.0      9.5       17.9      15.0
-Gain within 0.5 dB (us), limit 5       0.76      0.90      1.01      1.94      1.66
-Again after 100 ns off (us)            0.74      0.83      0.99      1.91      1.57
-Again after 1 us off (us)              0.76      0.90      1.01      1.94      1.66
-=====================================  ========  ========  ========  ========  =============
+The gain first reaches its settled value soon after the precharge ends. It then rises more than 0.5 dB above that
+value, and comes back within 0.5 dB only as the gates' remaining offset drains through the 44 kohm chokes into the
+100 pF DC blocks, several microseconds after en and close to 5 us at ss_hot. The wakeup bench takes its settled value
+from the gain 5.5 us after en, which has not settled, so the rows wakeup and wakeup_again do not give the wake-up
+time, and their figures are withdrawn:
 
-The wake-up figures are from the CI run. Keep en low for at least 100 ns: pulses shorter than about 30 ns end the next
+=====================================  =========  =========  =========  =========  =============
+Wake-up                                tt         ss_hot     ss_cold    ff_cold    ss_hot_lowres
+=====================================  =========  =========  =========  =========  =============
+Precharge ends after en rises (us)     0.44       0.45       0.64       0.41       0.53
+Gate from its bias at that point (mV)  15.6       15.0       9.5        17.9       15.0
+Gain within 0.5 dB (us), limit 5       withdrawn  withdrawn  withdrawn  withdrawn  withdrawn
+Again after 100 ns off (us)            withdrawn  withdrawn  withdrawn  withdrawn  withdrawn
+Again after 1 us off (us)              withdrawn  withdrawn  withdrawn  withdrawn  withdrawn
+=====================================  =========  =========  =========  =========  =============
+
+The precharge figures are from the CI run. Keep en low for at least 100 ns: pulses shorter than about 30 ns end the next
 precharge early (P3 in doc/design_review.rst). Switch iref on within 1 us of en rising and off with en low; the
 supply current with en low counts the board's reference, which follows en.
 

@@ -473,3 +473,9 @@ with their own step.
      - .ci/run prints its wall time and the CPU time of everything it ran (bash's times). The CI run of commit
        06c5156 on a clean clone took 1409 s on 8 cores and 8509 CPU-s in all (d9e8862, before the board's pin
        meters: 1197 s and 7147 CPU-s).
+   * - R53
+     - The wakeup bench's reference, the gain 5.5 us after en, lies about 0.4 dB above the steady gain, so the
+       wake-up times were false.
+     - misleading figure
+     - Wake-up figures withdrawn.
+     - Open: no bench reads the steady gain.

@@ -293,3 +293,28 @@ Tried, on the bench's deck at ff_cold, by hand with signoff's ngspice start-up f
 - With the fix, ``signoff sim signoff/soatune.toml p1db --corner ff_cold --samples 0`` runs through 3 dB of
   compression on the nominal and both detuned boards in about 110 s a run (-7.89 dBm at ff_cold), where it stopped at
   -10 dBm before. The CI figures of every corner, seed and board are in the README.
+
+Wake-up measured against an unsettled gain
+------------------------------------------
+
+The README and the datasheet gave the wake-up as 0.76 us (tt) to 1.94 us (ff_cold) after en, from the rows wakeup and
+wakeup_again of the CI run of commit 06c5156, and as 0.76 to 2.42 us over 10 seeds at tt from make montecarlo. The
+wakeup bench's deck was then run by hand on the project's board file at code 16 and -40 dBm of available power, with
+en rising on a 1 ns edge and the board's reference following it, and each waking run was compared with a run that
+starts awake (precharge finished) under the same integration settings. These runs are recorded with the issue
+"Wake-up figures: the gain is not within 0.5 dB of its settled value at the documented times". At tt, where
+trapezoidal integration at 100 and 50 ps and Gear at 50 ps agree within 0.01 dB, the gain against its steady value
+was -0.20 dB at 0.76 us after en, +0.50 dB at 0.9 us, +0.72 dB at 1.0 us, +0.90 dB from 1.3 to 1.5 us and +0.50 dB
+again at about 4.7 us. At ss_hot (Gear, 100 ps) it peaked at +0.87 dB 1.6 us after en and came back within 0.5 dB at
+4.98 us. A quasi-static estimate at tt puts the wake-up beyond 5 us when the reference comes on 1 us after en, which
+the datasheet allows.
+
+- Cause: the precharge leaves the gates 8 to 18 mV above their bias, and that remainder drains only through the
+  44 kohm chokes into the 100 pF DC blocks, a time constant of about 4.4 us, while M1 moves the gain by about 0.1 dB
+  per mV. The bench takes as its settled value the gain 5.5 us after en, which still lay 0.42 dB (tt) and 0.46 dB
+  (ss_hot) above the steady gain. Its three wake-ups all end equally unsettled, so its 0.15 dB check between them
+  passed. Measured against that reference, the same ss_hot run gives 0.90 us, the documented figure.
+- Fix: the wake-up figures and the Monte Carlo wake-up sentences are withdrawn from the README, the datasheet and
+  the Monte Carlo note, and the bench's comments say what its reference is. No simulation was run for this change.
+  No bench yet measures the wake-up against the steady gain, so no wake-up time is given. The rows wakeup and
+  wakeup_again still run in CI unchanged and still pass, against the bench's own reference.

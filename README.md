@@ -6,7 +6,7 @@ parasitics have moved it. Between the gate and source of each input transistor s
 a 5-bit binary-weighted cap_mim_m3_1 bank, switched by nfet_01v8 devices from static trim pins. Higher codes add
 capacitance and lower the resonance. A production procedure reads one swept S11 per code and picks the code whose
 minimum lies nearest 433.92 MHz. The RF pins leave the die through the kit's analog pad with its ESD diodes, and an
-enable pin powers the amplifier down between packets and wakes it in 0.8 to 1.9 us.
+enable pin powers the amplifier down between packets.
 
 Everything is transistor level. The circuits are hand-written SPICE subcircuits on the kit's devices, the core is drawn
 in Magic from the kit's device generators, and the benches are plain ngspice decks or short Python commands around
@@ -101,8 +101,8 @@ the CI run of d9e8862 (-9.23 dBm at tt there).
 | Ripple on vcas after a supply ramp (mV, own row) | at most 1 | 0.006 | 0.011 | 0.007 | 0.003 | 0.004 | | |
 | Ripple on the output common mode (mV, own row) | at most 1 | 0.044 | 0.064 | 0.055 | 0.024 | 0.019 | | |
 | Supply and reference current with en low (nA, own rows) | at most 1000 at tt, 10000 at every corner | 1.2 | 3.2 | 0.5 | 0.8 | 3.2 | | |
-| Wake-up from power-down (us, own row) | at most 5 | 0.76 | 0.90 | 1.01 | 1.94 | 1.66 | | |
-| Wake-up after 100 ns or 1 us of power-down, worse (us, own row) | at most 5 | 0.76 | 0.90 | 1.01 | 1.94 | 1.66 | | |
+| Wake-up from power-down (us, own row) | at most 5 | withdrawn, see Wake-up | withdrawn | withdrawn | withdrawn | withdrawn | | |
+| Wake-up after 100 ns or 1 us of power-down, worse (us, own row) | at most 5 | withdrawn, see Wake-up | withdrawn | withdrawn | withdrawn | withdrawn | | |
 | Noise figure at tt, stretch (dB) | at most 2.5 | 2.04 | | | | | | |
 | Gain imbalance p minus n, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.118 |
 | Gain imbalance n minus p, stretch (dB) | mean + 3 sigma of 30 samples at most 0.3 | | | | | | | 0.151 |
@@ -124,15 +124,20 @@ a Cgd of 0.18 pF a side.
 Power-down, from the same run: with en low the supply and reference together draw 1.2 nA at tt and at most 3.2 nA
 (ss_hot). After en rises the precharge drives both gates from twenty times a copy of the reference and ends when the
 gate reaches its bias, 0.41 us (ff_cold) to 0.64 us (ss_cold) after en, with the gate 9.5 mV (ss_cold) to 17.9 mV
-(ff_cold) from its bias; the gain is then within 0.5 dB of its settled value 0.76 us (tt) to 1.94 us (ff_cold) after
-en. A second wake-up after 100 ns or 1 us of power-down takes as long as the first.
+(ff_cold) from its bias.
+
+Wake-up: the gain first reaches its settled value soon after the precharge ends. It then rises more than 0.5 dB above
+that value, and comes back within 0.5 dB only as the gates' remaining offset drains through the 44 kohm chokes into
+the 100 pF DC blocks, several microseconds after en and close to 5 us at ss_hot. The wakeup bench takes its settled
+value from the gain 5.5 us after en, which has not settled, so the rows wakeup and wakeup_again do not give the
+wake-up time, and their figures are withdrawn.
 
 The crossings of the specification's ranges are in doc/crossings.rst (on the release-1 schematic, with the runs
 without the MIM plate couplings and the board variants of this release), the review table in doc/design_review.rst
 and the design failures in doc/failures.rst. The rf, pretrim, p1db and stability benches of `make montecarlo`
 (doc/montecarlo.rst) were last run on release 1, before the pads and power-down: over 100 mismatch seeds at tt every
 binding figure then held in every sample. Its wakeup bench was run over 10 seeds at tt on this release, with both
-blocks extracted and the pads in: the wake-up lies from 0.76 to 2.42 us, and every seed meets 5 us.
+blocks extracted and the pads in; it measures against the same unsettled gain, so it gives no wake-up time either.
 
 ## Model and datasheet
 
