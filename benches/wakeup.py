@@ -7,11 +7,8 @@ CODE = 16
 DRIVE_DBM = -40.0
 EDGE_S = 50e-9
 RISE_S = 1e-9
-# Each wake-up has this long before en falls again. The gain at its end has
-# not settled: the gates' remaining offset still drains through the 44 kohm
-# chokes into the 100 pF DC blocks, so the gain there lies above the steady
-# gain, and a wake-up read against it is not the time to come within 0.5 dB
-# of the steady gain.
+# Each wake-up has this long before en falls again; the gain at its end has
+# not settled (settled_amplitude).
 SEGMENT_S = 5.5e-6
 # After the first wake-up en falls for each of these, and the amplifier
 # wakes again from a state that the first never saw: gates partly emptied,
@@ -124,8 +121,10 @@ def one_wake(label, rise, reference, time, vout, gate_p, gate_n, bias, run):
 def settled_amplitude(time, vout):
     """Output amplitude at the end of the run, 5.5 us after the last rise,
     checked against the end of every wake-up before it. The check shows only
-    that the three wake-ups end alike. All three end before the gates' offset
-    has drained, so the reference is not the steady gain."""
+    that the three wake-ups end alike. All three end while the gates' offset
+    still drains through the 44 kohm chokes into the 100 pF DC blocks, so the
+    reference lies above the steady gain, and a wake-up read against it is
+    not the time to come within 0.5 dB of the steady gain."""
     period = 1.0 / trim.TARGET_HZ
     amplitudes = []
     for rise in rises():

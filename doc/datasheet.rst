@@ -126,8 +126,7 @@ The settling rows (ripple on vcas and on the output common mode after a supply r
 The rf, pretrim, p1db and stability benches of ``make montecarlo`` were last run on release 1 (the core extracted,
 the follower its schematic, no pads and no power-down) and not again for this release. Over 100 seeds at tt every
 binding figure then held in every sample. Its wakeup bench, over 10 seeds at tt, was run for this release on both
-blocks extracted with the pads. Over the seeds the precharge ends with the gate 8 to 21 mV from its bias. That run
-measures the wake-up against the same unsettled gain as the CI run, so it gives no wake-up time (Wake-up).
+blocks extracted with the pads; over the seeds the precharge ends with the gate 8 to 21 mV from its bias.
 
 Supply current
 --------------

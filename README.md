@@ -136,8 +136,7 @@ The crossings of the specification's ranges are in doc/crossings.rst (on the rel
 without the MIM plate couplings and the board variants of this release), the review table in doc/design_review.rst
 and the design failures in doc/failures.rst. The rf, pretrim, p1db and stability benches of `make montecarlo`
 (doc/montecarlo.rst) were last run on release 1, before the pads and power-down: over 100 mismatch seeds at tt every
-binding figure then held in every sample. Its wakeup bench was run over 10 seeds at tt on this release, with both
-blocks extracted and the pads in; it measures against the same unsettled gain, so it gives no wake-up time either.
+binding figure then held in every sample.
 
 ## Model and datasheet
 
